@@ -551,36 +551,3 @@ C {lab_pin.sym} 1060 1530 0 1 {name=l141 sig_type=std_logic lab=qbi}
 C {lab_pin.sym} 1020 1560 0 0 {name=l142 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1060 1590 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1560 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1860 0 0 {name=CW0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1830 0 1 {name=l146 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 0 1890 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1860 0 0 {name=CW1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1830 0 1 {name=l149 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 520 1890 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1860 0 0 {name=CW2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1830 0 1 {name=l152 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1040 1890 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1860 0 0 {name=CW3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1830 0 1 {name=l155 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1560 1890 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1860 0 0 {name=CW4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1830 0 1 {name=l158 sig_type=std_logic lab=on}
-C {lab_pin.sym} 2080 1890 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CW5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 1 {name=l161 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 0 2130 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2100 0 0 {name=CW6 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2070 0 1 {name=l164 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 520 2130 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2100 0 0 {name=CW7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2070 0 1 {name=l167 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1040 2130 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2100 0 0 {name=CW8 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2070 0 1 {name=l170 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1560 2130 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2100 0 0 {name=CW9 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 2070 0 1 {name=l173 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 2080 2130 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2340 0 0 {name=CW10 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2310 0 1 {name=l176 sig_type=std_logic lab=qbi}
-C {lab_pin.sym} 0 2370 0 1 {name=l177 sig_type=std_logic lab=vss}

@@ -568,33 +568,3 @@ C {lab_pin.sym} 1580 1950 0 1 {name=l159 sig_type=std_logic lab=vatt_n}
 C {lab_pin.sym} 1580 2010 0 1 {name=l160 sig_type=std_logic lab=vatt_p}
 C {lab_pin.sym} 1540 1980 0 0 {name=l161 sig_type=std_logic lab=resetb}
 C {lab_pin.sym} 1580 1980 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2280 0 0 {name=CW0 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2250 0 1 {name=l164 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 0 2310 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2280 0 0 {name=CW1 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2250 0 1 {name=l167 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 520 2310 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2280 0 0 {name=CW2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2250 0 1 {name=l170 sig_type=std_logic lab=vpc}
-C {lab_pin.sym} 1040 2310 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2280 0 0 {name=CW3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2250 0 1 {name=l173 sig_type=std_logic lab=td1}
-C {lab_pin.sym} 1560 2310 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2280 0 0 {name=CW4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 2250 0 1 {name=l176 sig_type=std_logic lab=td2}
-C {lab_pin.sym} 2080 2310 0 1 {name=l177 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2520 0 0 {name=CW5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2490 0 1 {name=l179 sig_type=std_logic lab=kp}
-C {lab_pin.sym} 0 2550 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2520 0 0 {name=CW6 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2490 0 1 {name=l182 sig_type=std_logic lab=kn}
-C {lab_pin.sym} 520 2550 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2520 0 0 {name=CW7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2490 0 1 {name=l185 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1040 2550 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2520 0 0 {name=CW8 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2490 0 1 {name=l188 sig_type=std_logic lab=resetb}
-C {lab_pin.sym} 1560 2550 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2520 0 0 {name=CW9 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 2490 0 1 {name=l191 sig_type=std_logic lab=vpr}
-C {lab_pin.sym} 2080 2550 0 1 {name=l192 sig_type=std_logic lab=vss}

@@ -226,17 +226,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 840 0 0 {name=CD7 model=cap_mim_m3_1 W=9.
 C {lab_pin.sym} 2080 810 0 1 {name=l66 sig_type=std_logic lab=t2hi}
 C {lab_pin.sym} 2080 870 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1140 0 0 {name=CC1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1110 0 1 {name=l69 sig_type=std_logic lab=gbp_p}
-C {lab_pin.sym} 0 1170 0 1 {name=l70 sig_type=std_logic lab=bp_p}
+C {lab_pin.sym} 0 1110 0 1 {name=l69 sig_type=std_logic lab=bp_p}
+C {lab_pin.sym} 0 1170 0 1 {name=l70 sig_type=std_logic lab=gbp_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1140 0 0 {name=CC2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1110 0 1 {name=l72 sig_type=std_logic lab=gbp_n}
-C {lab_pin.sym} 520 1170 0 1 {name=l73 sig_type=std_logic lab=bp_n}
+C {lab_pin.sym} 520 1110 0 1 {name=l72 sig_type=std_logic lab=bp_n}
+C {lab_pin.sym} 520 1170 0 1 {name=l73 sig_type=std_logic lab=gbp_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1140 0 0 {name=CC3 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1110 0 1 {name=l75 sig_type=std_logic lab=go_p}
-C {lab_pin.sym} 1040 1170 0 1 {name=l76 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1040 1110 0 1 {name=l75 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1040 1170 0 1 {name=l76 sig_type=std_logic lab=go_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1140 0 0 {name=CC4 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1110 0 1 {name=l78 sig_type=std_logic lab=go_n}
-C {lab_pin.sym} 1560 1170 0 1 {name=l79 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1560 1110 0 1 {name=l78 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1560 1170 0 1 {name=l79 sig_type=std_logic lab=go_n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2080 1140 0 0 {name=RB1
 L=230
 model=res_high_po_0p35
@@ -1049,48 +1049,3 @@ C {lab_pin.sym} 2100 4050 0 1 {name=l314 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 4110 0 1 {name=l315 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2060 4080 0 0 {name=l316 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 2100 4080 0 1 {name=l317 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4380 0 0 {name=CW0 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 4350 0 1 {name=l319 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 4410 0 1 {name=l320 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4380 0 0 {name=CW1 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 4350 0 1 {name=l322 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 520 4410 0 1 {name=l323 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 4380 0 0 {name=CW2 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 4350 0 1 {name=l325 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 1040 4410 0 1 {name=l326 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4380 0 0 {name=CW3 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 4350 0 1 {name=l328 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1560 4410 0 1 {name=l329 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4380 0 0 {name=CW4 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 4350 0 1 {name=l331 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2080 4410 0 1 {name=l332 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4620 0 0 {name=CW5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 4590 0 1 {name=l334 sig_type=std_logic lab=gbp_p}
-C {lab_pin.sym} 0 4650 0 1 {name=l335 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4620 0 0 {name=CW6 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 4590 0 1 {name=l337 sig_type=std_logic lab=gbp_n}
-C {lab_pin.sym} 520 4650 0 1 {name=l338 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 4620 0 0 {name=CW7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 4590 0 1 {name=l340 sig_type=std_logic lab=go_p}
-C {lab_pin.sym} 1040 4650 0 1 {name=l341 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4620 0 0 {name=CW8 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 4590 0 1 {name=l343 sig_type=std_logic lab=go_n}
-C {lab_pin.sym} 1560 4650 0 1 {name=l344 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4620 0 0 {name=CW9 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 4590 0 1 {name=l346 sig_type=std_logic lab=ca}
-C {lab_pin.sym} 2080 4650 0 1 {name=l347 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4860 0 0 {name=CW10 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 4830 0 1 {name=l349 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 0 4890 0 1 {name=l350 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4860 0 0 {name=CW11 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 4830 0 1 {name=l352 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 520 4890 0 1 {name=l353 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 4860 0 0 {name=CW12 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 4830 0 1 {name=l355 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 1040 4890 0 1 {name=l356 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4860 0 0 {name=CW13 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 4830 0 1 {name=l358 sig_type=std_logic lab=sbl1}
-C {lab_pin.sym} 1560 4890 0 1 {name=l359 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 4860 0 0 {name=CW14 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2080 4830 0 1 {name=l361 sig_type=std_logic lab=sbl2}
-C {lab_pin.sym} 2080 4890 0 1 {name=l362 sig_type=std_logic lab=vss}

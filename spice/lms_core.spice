@@ -11,8 +11,4 @@ xdac vdd vss iref trim5 trim4 trim3 trim2 trim1 trim0 trim_half lms_hold vatt_p 
 
 xcmp vdd vss vatt_p vatt_n cmp_clk cmp_out comparator
 
-* wire load estimates between the cells
-xcw1 iref vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xcw2 dump vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-
 .ends lms_core
