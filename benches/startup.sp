@@ -1,28 +1,56 @@
-* bias start-up on a fast and a slow supply ramp, both ending at 10 us
-.param ramp_start=9.9u
-vsup vdd 0 pwl(0 0 {ramp_start} 0 10u {vdd})
-xbias vdd 0 vbn vcm vatt_cm ilms isum bias_gm
+* bias start-up of the whole channel on a 100 ns and a 2 us supply ramp, both ending at 10 us, and from
+* the bias core's zero-current state with the supply already up
+.include ../spice/biquad.spice
+.include ../spice/pohtra.spice
+.param ramp=100n
+.param held=0
+vsup vdd 0 dc {vdd} pwl(0 {held*vdd} {10u-ramp} {held*vdd} 10u {vdd})
 
-* its loads: the summer's bias diode, the core's bias diode, a unit tail and the reference lines' gates
-xdsum isum isum 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdlms ilms ilms 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rtail vdd tail 20k
-xlcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
-xlatt vatt_cm 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+* The core's zero-current state is an equilibrium that only the start-up device leaves. A supply ramp
+* kicks the core out of it through its capacitances, so it is also started from that state here.
+.ic v(xdut.xbias.pg)={held*vdd} v(xdut.xbias.na)=0
+.include harness.inc
+vsrcp src_p 0 dc 0.9
+vsrcn src_n 0 dc 0.9
+.include static.inc
+
+* every bias line, and the start-up node, which must end low
+.save v(xdut.vbn) v(xdut.vcm) v(xdut.vatt_cm) v(xdut.ilms) v(xdut.isum) v(xdut.xbias.su)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 40u uic
-linearize
-let core = v(xbias.nr)
-wrdata startup_fast.txt core
-destroy all
-alterparam ramp_start=1n
-reset
-tran 10n 40u uic
-linearize
-let core = v(xbias.nr)
-wrdata startup_slow.txt core
+
+* operating point of the same deck, which each line must reach
+op
+let vbn_op = v(xdut.vbn)
+let vcm_op = v(xdut.vcm)
+let vatt_cm_op = v(xdut.vatt_cm)
+let ilms_op = v(xdut.ilms)
+let isum_op = v(xdut.isum)
+
+* a ramp of 0 stands for the supply already up with the core held in its zero-current state
+foreach ramp 100n 2u 0
+  if $ramp = 0
+    alterparam held=1
+  else
+    alterparam ramp=$ramp
+  end
+  reset
+  tran 20n 30u uic
+  linearize
+  let zero = 0 * time
+  let vbn = v(xdut.vbn)
+  let vcm = v(xdut.vcm)
+  let vatt_cm = v(xdut.vatt_cm)
+  let ilms = v(xdut.ilms)
+  let isum = v(xdut.isum)
+  let su = v(xdut.xbias.su)
+  let vbn_op = zero + op1.vbn_op
+  let vcm_op = zero + op1.vcm_op
+  let vatt_cm_op = zero + op1.vatt_cm_op
+  let ilms_op = zero + op1.ilms_op
+  let isum_op = zero + op1.isum_op
+  wrdata startup_$ramp vbn vcm vatt_cm ilms isum su vbn_op vcm_op vatt_cm_op ilms_op isum_op
+end
 .endc

@@ -15,7 +15,11 @@ from pohtra.wave import MeasureError  # noqa: E402
 
 CLOCK = 528e6 / 16
 TONE = 0.1
-SETTLE_CLOCKS = 660 + 456 + 24 + 3
+SEARCH_CLOCKS = 456 + 48 + 3
+
+# logic images: the product, and a copy with a short start delay for benches that start settled
+PRODUCT = ("pohtra_ctrl.vvp", 660)
+SHORT_START = ("pohtra_ctrl_short.vvp", 99)
 THERM = " ".join(f"therm{k}" for k in range(31))
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|could not find", re.I | re.M)
@@ -76,12 +80,12 @@ def find_centres(codes):
     return found
 
 
-def logic_copy():
+def logic_copy(image):
     """The d_cosim wrapper with the compiled logic linked into the run folder.
 
     ngspice lowers the case of a path in sim_args, so the design is reached by a short relative link.
     """
-    design = ROOT / "build/logic/pohtra_ctrl.vvp"
+    design = ROOT / "build/logic" / image
     if not design.is_file():
         raise BenchError(f"{design} is missing: run make logic")
     link = folder() / "pohtra_ctrl.vvp"
@@ -95,10 +99,11 @@ def logic_copy():
     return copy
 
 
-def logic_lines(segments, reset_at, notch_edges, tone_hz, tone_start=0.0):
+def logic_lines(segments, reset_at, notch_edges, tone_hz, tone_start=0.0, image=PRODUCT[0]):
     """Receiver side: clock, reset, code and notch request, and the tone on the 100 ohm source."""
-    period = 1 / CLOCK
-    lines = [f"vclk clk 0 pulse(0 {{vdd}} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
+    # A sine clock has no corners, so it sets no breakpoints. The logic sees it through a threshold
+    # bridge, and a pulse clock's four breakpoints a period had tripled the run time.
+    lines = [f"vclk clk 0 sin({{vdd/2}} {{vdd/2}} {CLOCK:.6e} 0 0 -90)",
              f"vrst rst_n 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 1e-9:.6e} {{vdd}})",
              "vcal cal_req 0 dc 0"]
 
@@ -119,7 +124,7 @@ def logic_lines(segments, reset_at, notch_edges, tone_hz, tone_start=0.0):
 
     lines += [f"xctrl clk rst_n code0 code1 code2 code3 code4 notch_req cal_req cmp_out",
               f"+ {THERM}", "+ trim0 trim1 trim2 trim3 trim4 trim5 trim_half cal_zero int_reset lms_hold notch_on cmp_clk",
-              "+ cal_done ctrl_cosim", f'.include "{logic_copy()}"']
+              "+ cal_done ctrl_cosim", f'.include "{logic_copy(image)}"']
 
     half = TONE / 2
     lines += [f"vsrcp src_p 0 dc 0.9 sin(0.9 {half} {tone_hz:.9e} {tone_start:.6e})",
@@ -148,13 +153,16 @@ def static_lines(code, tone_hz, tone=TONE):
     return lines
 
 
-def transient(name, lines, stop, step, ramp):
-    """Run the channel and write its record; the logic runs in Icarus through d_cosim."""
+def transient(name, lines, stop, step, ramp, record_from=0.0):
+    """Run the channel and write its record from record_from on; the logic runs in Icarus through d_cosim.
+
+    ngspice holds the step to step only from record_from on, which is where the tone starts.
+    """
     supply = "vsup vdd 0 pwl(0 0 1u {vdd})" if ramp else "vsup vdd 0 {vdd}"
     body = head(f"{name} transient") + [supply] + lines
     body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n)",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {step:.4e} {stop:.6e}{' uic' if ramp else ''}", "linearize",
+             f"tran {step:.4e} {stop:.6e} {record_from:.6e}{' uic' if ramp else ''}", "linearize",
              "let vin = v(in_p) - v(in_n)", "let vout = v(out_p) - v(out_n)", "let vatt = v(xdut.vatt_p) - v(xdut.vatt_n)",
              "let notch_on = v(notch_on)", "let cal_done = v(cal_done)",
              f"wrdata {name}.txt vin vout notch_on cal_done vatt", ".endc"]
@@ -213,25 +221,33 @@ def input_noise():
     print(f"settled vatt {held['vatt_p'] - held['vatt_n']:.4f} V", file=sys.stderr)
 
     # the noise run drives the pins from one floating source, and holds vatt where the loop left it
-    lines = [line for line in static_lines(15, tone) if not line.startswith("vsrc")]
-    body = head("input noise") + ["vsup vdd 0 {vdd}"] + lines
+    lines = [line for line in static_lines(15, tone) if not line.startswith(("vsrc", "vnotch"))]
+    body = head("input noise") + ["vsup vdd 0 {vdd}", "vnotch notch_on 0 dc {vdd}"] + lines
     body += ["vcmsrc src_n 0 dc 0.9", "vsig src_p src_n dc 0 ac 1",
              f"vholdp xdut.vatt_p 0 dc {held['vatt_p']:.6f}", f"vholdn xdut.vatt_n 0 dc {held['vatt_n']:.6f}",
              ".options sparse", ".control", "noise v(out_p, out_n) vsig dec 20 1meg 80meg", "setplot noise1",
-             "let vn_max_nv = vecmax(inoise_spectrum) * 1e9", "print vn_max_nv", ".endc"]
+             "let vn_max_nv = vecmax(inoise_spectrum) * 1e9", "print vn_max_nv",
+
+             # output noise over the gain with the notch disabled, on the same frequencies
+             "alter vnotch dc=0", "ac dec 20 1meg 80meg",
+             "let through = mag(v(out_p) - v(out_n))",
+             "let referred = noise1.onoise_spectrum / through",
+             "let vn_output_nv = vecmax(referred) * 1e9", "print vn_output_nv", ".endc"]
     text = run("noise", body)
-    found = re.search(r"^vn_max_nv\s*=\s*(\S+)", text, re.M)
-    if not found:
-        raise BenchError("the noise density was not measured")
-    print(f"vn_max_nv = {float(found.group(1)):.4f}")
+    for name in ("vn_max_nv", "vn_output_nv"):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not found:
+            raise BenchError(f"{name} was not measured")
+        print(f"{name} = {float(found.group(1)):.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["notch", "depth_top", "depth_low", "depth_mid", "current", "noise", "gated"])
+    parser.add_argument("--full-step", action="store_true",
+                        help="tone on through the search and the step held from the start, to check the shortcut")
     arguments = parser.parse_args()
     period = 1 / CLOCK
-    calibrated = SETTLE_CLOCKS * period
 
     try:
         if arguments.bench == "current":
@@ -240,31 +256,31 @@ def main():
         if arguments.bench == "noise":
             input_noise()
             return 0
-        if arguments.bench == "notch":
-            code, ramp, reset_at = 15, True, 1e-6
-        elif arguments.bench == "depth_top":
-            code, ramp, reset_at = 31, False, 0.1e-6
-        elif arguments.bench == "depth_low":
-            code, ramp, reset_at = 0, False, 0.1e-6
-        elif arguments.bench == "gated":
-            code, ramp, reset_at = 15, False, 0.1e-6
-        else:
-            code, ramp, reset_at = None, False, 0.1e-6
 
-        done = reset_at + calibrated
+        # Only the notch bench starts from a supply ramp with the product's start delay. The others
+        # start from an operating point with the bias settled, so their logic waits 3 us, not 20.
+        code = {"notch": 15, "depth_top": 31, "depth_low": 0, "gated": 15}.get(arguments.bench)
+        ramp = arguments.bench == "notch"
+        reset_at = 1e-6 if ramp else 0.1e-6
+        image, start_clocks = PRODUCT if ramp else SHORT_START
+        done = reset_at + (start_clocks + SEARCH_CLOCKS) * period
 
-        # The tone starts 1 us before the search, because the start delay with a tone present
-        # doubles the run and the tone reaches the loop only once calibration begins.
-        quiet = reset_at + 657 * period - 1e-6
+        # The notch and depth_top benches keep the tone on through the search, from 1 us before it, so
+        # that a tone present during calibration is covered. The others start it 1 us before cal_zero
+        # falls. The step is held to a sixteenth of the tone period only while the tone is on.
+        search = reset_at + (start_clocks - 3) * period
+        through = arguments.bench in ("notch", "depth_top") or arguments.full_step
+        quiet = search - 1e-6 if through else search + 456 * period - 1e-6
+        record_from = 0.0 if arguments.full_step else quiet
         if code is not None:
             tone = find_centres([code])[0]
             edges = [0.05e-6, done + 3e-6]
             if arguments.bench == "gated":
                 # one symbol in three: 312.5 ns of request in every 937.5 ns, eight symbols after calibration
                 edges = [done + 0.2e-6 + 937.5e-9 * symbol + shift for symbol in range(8) for shift in (0, 312.5e-9)]
-            lines = logic_lines([(0, code)], reset_at, edges, tone, quiet)
+            lines = logic_lines([(0, code)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
-            record = transient(arguments.bench, lines, stop, 1 / tone / 16, ramp)
+            record = transient(arguments.bench, lines, stop, 1 / tone / 16, ramp, record_from)
             if arguments.bench == "gated":
                 result = depth.measure(record, window=max(depth.SETTLED_WINDOW, 3 / tone))
                 print(f"gated: depth {result.depth_db:.2f} dB in the last symbol", file=sys.stderr)
@@ -280,9 +296,9 @@ def main():
             tone = (low + next_up) / 2
             second = done + 3.6e-6
             edges = [0.05e-6, done + 3e-6, second + 0.2e-6, second + 3.2e-6]
-            lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet)
+            lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
-            record = transient("depth_mid", lines, stop, 1 / tone / 16, ramp)
+            record = transient("depth_mid", lines, stop, 1 / tone / 16, ramp, record_from)
             first = window(record, 0, second, ["vin", "vout", "notch_on", "cal_done"])
             last = window(record, second, stop, ["vin", "vout", "notch_on"])
             depths = [settled_depth(first, "code 0", tone)[0], settled_depth(last, "code 1", tone)[0]]

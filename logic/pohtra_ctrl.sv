@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module pohtra_ctrl (
+module pohtra_ctrl #(
+    parameter int StartDelay = 660
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [4:0]  code,
@@ -18,11 +20,10 @@ module pohtra_ctrl (
     output logic        cal_done
 );
 
-    localparam int StartDelay = 660;
     localparam int ResetClocks = 8;
     localparam int IntegrateClocks = 66;
     localparam int BitClocks = ResetClocks + IntegrateClocks + 2;
-    localparam int SettleClocks = 24;
+    localparam int SettleClocks = 48;
     localparam logic [5:0] TrimZero = 6'b100000;
 
     typedef enum logic [1:0] {

@@ -2,13 +2,15 @@
 
 // The inputs travel as one vector because the wrapper that vlnggen builds for Verilator reorders
 // ports. The outputs are split in two because the Icarus shim carries each port in one 32-bit word.
-module pohtra_ctrl_cosim (
+module pohtra_ctrl_cosim #(
+    parameter int StartDelay = 660
+) (
     input  logic [9:0]  inputs,
     output logic [30:0] therm,
     output logic [12:0] controls
 );
 
-    pohtra_ctrl ctrl (
+    pohtra_ctrl #(.StartDelay(StartDelay)) ctrl (
         .clk       (inputs[9]),
         .rst_n     (inputs[8]),
         .code      (inputs[7:3]),

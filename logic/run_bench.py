@@ -21,7 +21,7 @@ COSIM_EXPECTED = {
     "therm_final": (22, 0.01),
     "start_clocks": (659.5, 0.5),
     "search_clocks": (456, 0.01),
-    "settle_clocks": (24, 0.01),
+    "settle_clocks": (48, 0.01),
     "release_lag": (2, 0.01),
     "notch_lag": (1, 0.01),
 }

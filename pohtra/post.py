@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from pohtra import centres, depth, startup, wave
 from pohtra.wave import MeasureError
 
@@ -63,16 +65,38 @@ def run_centres(arguments):
 
 
 def run_startup(arguments):
-    worst = 0.0
-    for path in files_in(arguments.folder, arguments.files):
-        record = wave.read(path)
-        for column in arguments.column:
-            label = f"{path.name} {column}"
-            settle = startup.settling(
-                record.scale, record.real(column), arguments.start, arguments.tail, arguments.band, label)
-            note(f"{label}: settled {settle * 1e6:.3f} us")
-            worst = max(worst, settle)
+    worst, slowest = 0.0, None
+    for entry in arguments.files:
+        # a record may name its own start time, as FILE@SECONDS
+        name, _, own_start = entry.partition("@")
+        start = float(own_start) if own_start else arguments.start
+        for path in files_in(arguments.folder, [name]):
+            worst, slowest = startup_record(arguments, path, start, worst, slowest)
+    note(f"slowest: {slowest}")
     return {"settle_us": worst * 1e6}
+
+
+def startup_record(arguments, path, start, worst, slowest):
+    record = wave.read(path)
+    for name, level in (pair.split("=", 1) if "=" in pair else (pair, None) for pair in arguments.low):
+        if level is None:
+            raise MeasureError(f"--low {name} needs a level, as NAME=VOLTS")
+        value = startup.ends_low(record.scale, record.real(name), float(level), arguments.tail,
+                                 f"{path.name} {name}")
+        note(f"{path.name} {name}: ends at {value:.4g}")
+    for pair in arguments.column:
+        column, _, reference = pair.partition(":")
+        label = f"{path.name} {column}"
+        final = None
+        if reference:
+            # the operating point, written into the record as a constant column
+            final = float(np.mean(record.real(reference)))
+        settle = startup.settling(
+            record.scale, record.real(column), start, arguments.tail, arguments.band, label, final)
+        note(f"{label}: settled {settle * 1e6:.3f} us" + (f" to {final:.4g}" if reference else ""))
+        if settle >= worst:
+            worst, slowest = settle, label
+    return worst, slowest
 
 
 def parser():
@@ -105,7 +129,9 @@ def parser():
     ramp = kinds.add_parser("startup", help="settling to 2 %% of the final value")
     ramp.add_argument("folder")
     ramp.add_argument("files", nargs="*", default=["tran.txt"])
-    ramp.add_argument("--column", action="append", required=True)
+    ramp.add_argument("--column", action="append", required=True,
+                      help="NAME, or NAME:REFERENCE with the operating point in the column REFERENCE")
+    ramp.add_argument("--low", action="append", default=[], help="NAME=VOLTS, a node that must end below VOLTS")
     ramp.add_argument("--start", type=float, help="start time in s, the record's start if left out")
     ramp.add_argument("--tail", type=float, default=startup.TAIL, help="fraction of the record for the final value")
     ramp.add_argument("--band", type=float, default=startup.BAND)

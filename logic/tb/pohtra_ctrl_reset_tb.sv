@@ -4,7 +4,7 @@ module pohtra_ctrl_reset_tb;
 
     localparam real Period = 30.303;
     localparam int StartDelay = 660;
-    localparam int CalClocks = 480;
+    localparam int CalClocks = 504;
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;

@@ -8,7 +8,7 @@ module pohtra_ctrl_tb;
     localparam int IntegrateClocks = 66;
     localparam int BitClocks = 76;
     localparam int SearchClocks = 6 * BitClocks;
-    localparam int SettleClocks = 24;
+    localparam int SettleClocks = 48;
     localparam int CalClocks = SearchClocks + SettleClocks;
     localparam real SymbolHigh = 312.5;
     localparam real SymbolPeriod = 937.5;

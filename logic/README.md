@@ -24,7 +24,7 @@ pohtra_ctrl is the logic of one pohtra channel. It decodes the tuning code into 
 
 ## Reset and start
 
-rst_n resets every flip-flop at once and is released through a two-stage synchroniser. The outputs then hold the values below until the calibration starts, 660 clocks (20 us) after rst_n is released. The delay lets the bias settle before the offset is measured.
+rst_n resets every flip-flop at once and is released through a two-stage synchroniser. The outputs then hold the values below until the calibration starts, 660 clocks (20 us) after rst_n is released. The delay lets the bias settle before the offset is measured. It is the parameter StartDelay, which the product leaves at 660. The depth benches compile a copy with a shorter delay, because they start from a settled operating point and not from a supply ramp.
 
 | Output | Value after reset |
 |---|---|
@@ -46,7 +46,7 @@ During the search cal_zero and trim_half are high, notch_on is low, and the trim
 
 A cmp_out of 1 means that the net current was positive, so the code is too high and the bit is cleared. Otherwise the bit is kept. The search takes 456 clocks. trim_half lowers (vatt_p - vatt_n) by half an LSB during the search, so the residual left after it turns off lies within plus or minus half an LSB.
 
-When the search ends, trim_half and cal_zero fall and int_reset rises on the same edge. int_reset is held for 24 clocks, four time constants of the multiplier's input coupling, so that any product left on the coupling capacitors by a tone present during calibration decays. int_reset then falls and cal_done rises, and the loop starts from a reset integrator. A whole calibration takes 480 clocks.
+When the search ends, trim_half and cal_zero fall and int_reset rises on the same edge. int_reset is held for 48 clocks (1.45 us), at least four time constants of the multiplier's input coupling at the slowest corner, so that any product left on the coupling capacitors by a tone present during calibration decays. int_reset then falls and cal_done rises, and the loop starts from a reset integrator. A whole calibration takes 504 clocks.
 
 A rising edge of cal_req starts the calibration again on the second clock edge after it. The trim restarts at 100000 and cal_done stays low until the new calibration ends. An edge during a calibration restarts it, and an edge during the start delay is ignored, because the bias may not have settled yet. cal_req, notch_req and code are taken to be synchronous to clk, as they come from the receiver.
 
@@ -87,7 +87,7 @@ The model in the self-checking testbench integrates offset + (trim - 32) - trim_
 | Check | Cases |
 |---|---|
 | Start delay | 660 clocks from the release of rst_n to the rise of trim_half, outputs unchanged meanwhile, a cal_req pulse in the delay ignored |
-| Sequence | Every output against the table above for every clock of each calibration, including the search length, the release of cal_zero with int_reset still high, and the 24-clock wait |
+| Sequence | Every output against the table above for every clock of each calibration, including the search length, the release of cal_zero with int_reset still high, and the 48-clock wait |
 | Residual | 20 offsets from -30.7 to +30.3 LSB end within plus or minus half an LSB, and offsets of +40 and -40 LSB end at trim 0 and 63 |
 | cal_req | Repeat on each edge, start two clocks after the edge, no repeat while cal_req is held high, restart in the middle of a search |
 | Thermometer | Every code, in a scrambled order |
