@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic test main gated gm_unit clean
+.PHONY: all netlists logic test main gated gm_unit crossed step_check mismatch clean
 
 all: netlists logic
 
@@ -16,11 +16,16 @@ build/netlist/%.spice: cells/%.sch
 
 LOGIC := logic/pohtra_ctrl.sv logic/pohtra_ctrl_cosim.sv
 
-logic: build/logic/pohtra_ctrl.vvp
+logic: build/logic/pohtra_ctrl.vvp build/logic/pohtra_ctrl_short.vvp
 
 build/logic/pohtra_ctrl.vvp: $(LOGIC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s pohtra_ctrl_cosim -o $@ $(LOGIC)
+
+# benches that start from a settled operating point wait 3 us instead of 20
+build/logic/pohtra_ctrl_short.vvp: $(LOGIC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s pohtra_ctrl_cosim -P pohtra_ctrl_cosim.StartDelay=99 -o $@ $(LOGIC)
 
 # whole channel at tt with the logic running, and the output spectrum of its record
 main: all
@@ -33,6 +38,28 @@ gm_unit: all
 
 gated: all
 	signoff sim signoff/pohtra.toml gated --corner tt --out build/gated
+
+# each block's shortest bench at the crossings of the ranges that the locked corners leave out
+CROSSED := ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc
+crossed: all
+	signoff sim benches/crossed.toml startup centres stability passband depth_low --corner $(CROSSED) --out build/crossed
+
+# depth_low as CI runs it and with the step held from the start, on the same netlists
+step_check: all
+	signoff sim signoff/pohtra.toml depth_low depth_low_full_step --corner tt --out build/step_check
+
+# the core's mismatch samples at the two extreme corners
+mismatch: all
+	signoff sim signoff/pohtra.toml depth_small --corner slow_cold,fast_hot --out build/mismatch
+
+# the core drawn in Magic, and its picture for the docs
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/lms_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lms_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/lms_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$${PYTHON_EXE:-python3} layout/lms_core_png.py build/layout/lms_core.gds doc/lms_core_layout.png
 
 test:
 	python3 -m pytest -q tests

@@ -65,3 +65,24 @@ C {devices/capa.sym} 1200 200 0 0 {name=C2 value=2f m=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l34 lab=slp}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l35 lab=vss}
 T {estimated wire load} 1180 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=1 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l40 lab=en}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l41 lab=bp_p}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l42 lab=en}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 0 {name=M10 L=1 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 370 0 0 {name=l44 lab=en}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l45 lab=bp_n}
+C {devices/lab_pin.sym} 260 430 0 0 {name=l46 lab=en}
+C {devices/lab_pin.sym} 260 400 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 400 0 0 {name=M11 L=1 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l48 lab=en}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l49 lab=lp_p}
+C {devices/lab_pin.sym} 500 430 0 0 {name=l50 lab=en}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M12 L=1 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 370 0 0 {name=l52 lab=en}
+C {devices/lab_pin.sym} 700 400 0 0 {name=l53 lab=lp_n}
+C {devices/lab_pin.sym} 740 430 0 0 {name=l54 lab=en}
+C {devices/lab_pin.sym} 740 400 0 0 {name=l55 lab=vss}
+T {gate channel present only while the slice is off (en low), sized to the channel of the unit gates that an enabled slice adds, so bp and lp keep their capacitance at every code} -20 445 0 0 0.2 0.2 {}
