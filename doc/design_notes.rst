@@ -134,3 +134,59 @@ fast_hot, whose 87 MHz tone needs the finest step. This is over the 30 minutes a
 Ways to cut it that were not tried yet: fewer devices in the trim DAC with its unit currents kept, a
 cheaper slice load (no inverter in the always-on base slices), and an envelope taken over four
 periods so that the top-code bench can run with a coarser step.
+
+Code steps shrinking with the code
+----------------------------------
+
+A slice switched at its tail adds the channel charge of its input pairs to ``bp`` and ``lp`` when it
+turns on, so the capacitance grew with the code. At fast_hot the last code step was 8 % smaller than
+the first, and the top centre at slow_cold over the largest step at fast_hot came to 21.5 where the
+centre rows need 21.54. The rows held by 0.01 to 0.04 %, and any capacitance that the drawn core
+adds to ``bp`` would have failed ``centre_highest``.
+
+Each ``slice_load`` now holds four MOS capacitors, one on each of ``bp_p``, ``bp_n``, ``lp_p`` and
+``lp_n``, whose source and drain are tied to the slice's enable. While the slice is off their channel
+is present, and while it is on it is gone, so the capacitance on the integrating nodes no longer
+depends on the code. With W = 0.8 um on ``bp`` and 0.55 um on ``lp`` (L = 1 um) the last step is
+within 1.5 % of the first at every corner, and the integrating capacitors were sized again for equal
+margins on the top centre and the largest step.
+
+Common-mode error of the biquad
+-------------------------------
+
+The common-mode loops of ``bp`` and ``lp`` had 8 to 10 dB of loop gain, so at slow_cold ``bp`` sat
+143 mV and ``lp`` 77 mV below ``vcm`` (code 0), and the tails of the damping and resonator units had
+a drain voltage of 0.174 V against a saturation voltage of 0.176 V. The sense pairs of ``cmfb`` were
+widened from 0.42 um to 1.2 um. The loop gain is now about 19 dB, ``bp`` sits 80 mV and ``lp`` 49 mV
+below ``vcm`` at slow_cold, and those tails have 49 mV of margin. W = 2 um gave 20 dB but only 47
+degrees of phase margin on the ``bp`` loop at code 0 (tt), which has no common-mode capacitance of its
+own, so 1.2 um was kept (53 degrees).
+
+Clock breakpoints in the transient benches
+------------------------------------------
+
+The receiver clock was a pulse source, whose four corners a period are breakpoints of the analog
+solver. In a run of the channel with the logic and no tone they cost about 750 time points a
+microsecond, more than the tone itself. The clock is now a sine between the rails. It reaches only
+the logic's input bridge, whose threshold turns it into a clean digital edge, and it sets no
+breakpoint. A digital clock from a ``d_source`` was tried first and rejected: the analog solver
+steps back over events that Icarus has already taken, and the d_cosim shim stops those with "time
+reversal" errors.
+
+XSPICE lowers ``trtol`` to 1 where a code model is present. Raising it back to 7 (``xtrtol``) made
+``depth_low`` 27 % faster but moved its depth by 1.6 dB, so it was not kept.
+
+Start-up bench that could not fail
+----------------------------------
+
+The first start-up bench took each line's final value from the end of its own record, so a core
+stuck at a quarter of its current read as settled, and it loaded the bias lines with stand-ins far
+lighter than the channel. The bench now ramps the whole channel and compares every bias line with
+the operating point of the same deck, and the start-up node must end low. ``vcm`` is the slowest
+line, because it charges the input coupling capacitors through the bias resistors of ``incouple``.
+
+With the start-up device left out, the bias still started on a supply ramp, because the ramp pulls
+the core out of its zero-current state through its capacitances. The bench therefore also starts
+the channel with the supply up and the core held in that state by initial conditions, which only the
+start-up device can leave. The slow ramp is 2 us, because a 10 us ramp of the whole channel drove the
+solver to steps under 1 ns near 1.3 V and took over ten minutes.

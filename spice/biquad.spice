@@ -58,12 +58,12 @@ xs30 vdd vss vi_p vi_n bp_p bp_n lp_p lp_n therm30 vbn vcmfb_bp vcmfb_lp biquad_
 
 * integrating capacitors, C1/C2 = 0.64 for Q = 0.8 with equal units
 * sized for equal margins on the top centre at slow_cold and the largest step at fast_hot
-xc1 bp_p bp_n sky130_fd_pr__cap_mim_m3_1 w=24.95 l=24.95 m=1
+xc1 bp_p bp_n sky130_fd_pr__cap_mim_m3_1 w=25.01 l=25.01 m=1
 * C2 is mostly split to ground: its common-mode part is the dominant pole of the lp common-mode loop,
 * whose loop gain is flat to 100 MHz at the top code without it
-xc2 lp_p lp_n sky130_fd_pr__cap_mim_m3_1 w=18.306 l=18.306 m=1
-xc3 lp_p vss sky130_fd_pr__cap_mim_m3_1 w=36.12 l=36.12 m=1
-xc4 lp_n vss sky130_fd_pr__cap_mim_m3_1 w=36.12 l=36.12 m=1
+xc2 lp_p lp_n sky130_fd_pr__cap_mim_m3_1 w=18.352 l=18.352 m=1
+xc3 lp_p vss sky130_fd_pr__cap_mim_m3_1 w=36.21 l=36.21 m=1
+xc4 lp_n vss sky130_fd_pr__cap_mim_m3_1 w=36.21 l=36.21 m=1
 
 * estimated wire load of the node pairs, which run the length of the slice row
 cw1 bp_p vss 20f
