@@ -1,13 +1,15 @@
-* passband with the notch disabled, at the lowest and the top code
+* passband with the notch disabled, at the lowest and the top code, small signal and 100 mV tones
 .include ../spice/biquad.spice
 .include ../spice/pohtra.spice
 vsup vdd 0 {vdd}
 .include harness.inc
-vsrcp src_p 0 dc 0.9 ac 0.5
-vsrcn src_n 0 dc 0.9 ac 0.5 180
+vsrcp src_p 0 dc 0.9 ac 0.5 sin(0.9 0.05 1e6)
+vsrcn src_n 0 dc 0.9 ac 0.5 180 sin(0.9 -0.05 1e6)
 .include static.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 setplot const
@@ -20,11 +22,32 @@ foreach code 0 31
       let k = k + 1
     end
   end
+
   ac dec 50 1meg 264meg
-  let gain = db((v(out_p) - v(out_n)) / (v(src_p) - v(src_n)))
-  meas ac gain_min_db min gain
-  meas ac gain_max_db max gain
+  let vin = v(src_p) - v(src_n)
+  let vout = v(out_p) - v(out_n)
+  wrdata ac_{$code}.txt vin vout
   destroy
   setplot const
+
+  * 100 mV peak tones, fitted by pohtra.passband over their last two periods
+  foreach mhz 1 10 50 150 264
+    let f = $mhz * 1e6
+    let step = 1 / (40 * f)
+    let settle = 0.5 / f
+    if settle < 25e-9
+      let settle = 25e-9
+    end
+    let stop = settle + 2 / f
+    alter @vsrcp[sin] = [ 0.9 0.05 $&f ]
+    alter @vsrcn[sin] = [ 0.9 -0.05 $&f ]
+    tran $&step $&stop 0 $&step
+    linearize
+    let vin = v(src_p) - v(src_n)
+    let vout = v(out_p) - v(out_n)
+    wrdata tone_{$code}_{$mhz}.txt vin vout
+    destroy
+    setplot const
+  end
 end
 .endc
