@@ -6,20 +6,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from tran import BenchError, logic_copy, run  # noqa: E402
+from tran import SEARCH_CLOCKS, SHORT_START, BenchError, logic_copy, run  # noqa: E402
 
 CLOCK = 528e6 / 16
 TONE_HZ = 20e6
 TONE = 0.02
 C_INT = 0.33e-12
-IBIAS = 12.4e-6
-VATT_CM = 1.18
-RATT_CM = 47e3
 SETTLE = 50e-9
 WINDOW = 300e-9
 LINEAR = 0.4
 HIGH = "{vdd}"
-CAL_CLOCKS = 660 + 456 + 24 + 3
+CAL_CLOCKS = SHORT_START[1] + SEARCH_CLOCKS
 CONTROLS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_half", "cal_zero", "int_reset",
             "lms_hold", "cmp_clk")
 
@@ -34,20 +31,19 @@ def head(title):
 
 
 def core():
-    """lms_core with its bias, common mode and source impedances.
+    """lms_core biased from bias_gm at the corner, with the source impedances of the channel.
 
     Every deck of one sample must list the same kit devices in the same order, because the mismatch
     draws follow the order of the instances.
     """
     return [
         "vsup vdd 0 {vdd}",
-        f"iref_lms vdd ibias {IBIAS:.4e}",
-        f"vcm_src cm_src 0 {VATT_CM}",
-        f"rcm cm_src vatt_cm {RATT_CM:.4e}",
+        "xbias vdd 0 vbn vcm vatt_cm ibias isum bias_gm",
+        "xdsum isum isum 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
         "* bp from the biquad, out from the summer",
-        f"bbp_p bps_p 0 v = 1.0 + 0.5*v(ab)*sin(2*pi*{TONE_HZ:.6e}*time)",
-        f"bbp_n bps_n 0 v = 1.0 - 0.5*v(ab)*sin(2*pi*{TONE_HZ:.6e}*time)",
+        f"bbp_p bps_p 0 v = v(vcm) + 0.5*v(ab)*sin(2*pi*{TONE_HZ:.6e}*time)",
+        f"bbp_n bps_n 0 v = v(vcm) - 0.5*v(ab)*sin(2*pi*{TONE_HZ:.6e}*time)",
         "rbp_p bps_p bp_p 2k",
         "rbp_n bps_n bp_n 2k",
         f"bout_p outs_p 0 v = {{vdd}} - 0.4 + 0.5*v(ao)*sin(2*pi*{TONE_HZ:.6e}*time)",
@@ -179,7 +175,7 @@ def calibrate():
         "xctrl clk rst_n code0 code1 code2 code3 code4 notch_req cal_req cmp_out",
         f"+ {therm}",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 trim_half cal_zero int_reset lms_hold notch_on cmp_clk cal_done ctrl_cosim",
-        f'.include "{logic_copy()}"',
+        f'.include "{logic_copy(SHORT_START[0])}"',
         ".save v(cal_done) " + " ".join(f"v(trim{bit})" for bit in range(6)),
         ".control",
         f"tran 2n {stop:.6e}",

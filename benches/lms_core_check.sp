@@ -1,6 +1,7 @@
 lms_core check
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/bias_gm.spice
 .include ../build/netlist/multiplier.spice
 .include ../build/netlist/integrator.spice
 .include ../build/netlist/trim_dac.spice
@@ -9,12 +10,10 @@ lms_core check
 
 .param vdd=1.8 ftone=20e6
 
-* supplies and bias
+* supply, and the bias of the channel from bias_gm
 vdd vdd 0 {vdd}
-vbr bias_rail 0 {vdd}
-ib bias_rail ibias 10u
-vcm cm_src 0 1.25
-rcm cm_src vatt_cm 5k
+xbias vdd 0 vbn vcm vatt_cm ibias isum bias_gm
+xdsum isum isum 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tone envelopes in volts of differential amplitude: ab on bp, ao on out (its sign flips the product)
 vab ab 0 pwl(0 0 200n 0 200.2n 0.02 3600n 0.02 3600.2n 0.1 4850n 0.1 4850.2n 0)
@@ -22,8 +21,8 @@ vao ao 0 pwl(0 0 200n 0 200.2n 0.02 1200n 0.02 1200.2n -0.02 2200n -0.02 2200.2n
 + 3600n 0.02 3600.2n 0.1 4850n 0.1 4850.2n 0)
 
 * bp from the biquad (2 kohm a side), out from the summer (330 ohm a side, 0.25 pF kit MIM a side)
-bbp_p bps_p 0 v = 1.0 + 0.5*v(ab)*sin(2*pi*ftone*time)
-bbp_n bps_n 0 v = 1.0 - 0.5*v(ab)*sin(2*pi*ftone*time)
+bbp_p bps_p 0 v = v(vcm) + 0.5*v(ab)*sin(2*pi*ftone*time)
+bbp_n bps_n 0 v = v(vcm) - 0.5*v(ab)*sin(2*pi*ftone*time)
 vbpac_p bps_p bpa_p dc 0 ac 0.5
 vbpac_n bps_n bpa_n dc 0 ac 0.5 180
 rbp_p bpa_p bp_p 2k
@@ -68,14 +67,15 @@ vt0 trim0 0 pwl(0 0 6100n 0 6100.2n {vdd} 7100n {vdd} 7100.2n 0 8600n 0 8600.2n 
 xdut vdd 0 ibias bp_p bp_n out_p out_n vatt_p vatt_n vatt_cm trim5 trim4 trim3 trim2 trim1 trim0
 + trim_half cal_zero int_reset lms_hold cmp_clk cmp_out lms_core
 
-* probes: integrator differential, pin amplitudes, and a test current for the output resistance
+* probes: integrator differential and common mode, pin amplitudes, and a test current for the output resistance
 bvd vd 0 v = v(vatt_p) - v(vatt_n)
+bcm cm_error 0 v = (v(vatt_p) + v(vatt_n))/2 - v(vatt_cm)
 bv1 v1 0 v = v(bp_p) - v(bp_n)
 bv2 v2 0 v = v(out_p) - v(out_n)
 itest vatt_n vatt_p dc 0 ac 1
 
 .control
-save vd v1 v2 cmp_out vatt_p vatt_n i(vdd) xdut.xmult.gbp_p xdut.xmult.gbp_n
+save vd cm_error v1 v2 cmp_out vatt_p vatt_n i(vdd) xdut.xmult.gbp_p xdut.xmult.gbp_n
 tran 0.25n 13.3u 0 0.5n
 
 * gain from the slopes with the product positive, then negative
@@ -147,6 +147,21 @@ let cmp_down_bit = cmp_down gt 0.9
 let vd_up_mv = 1e3*vd_up
 let vd_down_mv = 1e3*vd_down
 print vd_up_mv cmp_up_bit vd_down_mv cmp_down_bit
+
+* common mode of vatt against vatt_cm: integrating a tone, held, integrating the offset, after the search steps
+meas tran cm_tone_mv avg cm_error from=500n to=1100n
+meas tran cm_held_mv avg cm_error from=2850n to=3550n
+meas tran cm_offset_mv avg cm_error from=5200n to=6000n
+meas tran cm_search_mv avg cm_error from=8300n to=8550n
+meas tran cm_low_mv min cm_error from=500n to=8550n
+meas tran cm_high_mv max cm_error from=500n to=8550n
+let cm_tone_mv = 1e3*cm_tone_mv
+let cm_held_mv = 1e3*cm_held_mv
+let cm_offset_mv = 1e3*cm_offset_mv
+let cm_search_mv = 1e3*cm_search_mv
+let cm_low_mv = 1e3*cm_low_mv
+let cm_high_mv = 1e3*cm_high_mv
+print cm_tone_mv cm_held_mv cm_offset_mv cm_search_mv cm_low_mv cm_high_mv
 
 meas tran idd avg i(vdd) from=5200n to=6000n
 let supply_ua = -1e6*idd

@@ -1,4 +1,4 @@
-* loop gain of the biquad's two common-mode loops at codes 0 and 31
+* loop gain of every common-mode loop: the biquad's two at codes 0 and 31, and the integrator's
 .include ../spice/biquad.spice
 
 vsup vdd 0 {vdd}
@@ -16,9 +16,24 @@ ipbp 0 drive_bp dc 0 ac 0
 vplp drive_lp vcmfb_lp dc 0 ac 0
 iplp 0 drive_lp dc 0 ac 0
 
-* summer and LMS core bias outputs into their diodes' stand-ins
+* summer bias output into its diode's stand-in
 xdsum isum isum 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdlms ilms ilms 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LMS core, held, with both vatt nodes on one net and the inputs at vcm
+xmult vdd 0 ilms vcm vcm vcm vcm vatt_cm 0 vdd vatt vatt vatt iref multiplier
+xint vdd 0 ilms vatt vatt vatt_cm 0 vdd drive_int integrator
+xdac vdd 0 iref vdd 0 0 0 0 0 0 vdd vatt vatt vatt trim_dac
+xcmp vdd 0 vatt vatt 0 cmp_out comparator
+* summer gates and wiring on both vatt nodes, estimate
+cvatt vatt 0 70f
+
+* The integrator's common-mode loop closes inside the cell, so it is measured held: its load current
+* leaves through dump, reaches vatt through the probe, and the integral path that lms_hold opens is
+* joined again by vjoin. A probe at the sense gates in loop mode, on a copy of the cell, gave 1 to 3
+* degrees less.
+vjoin xint.vpi xint.vpf dc 0
+vpint drive_int vatt dc 0 ac 0
+ipint 0 drive_int dc 0 ac 0
 
 vt0 therm0 0 dc 0
 vt1 therm1 0 dc 0
@@ -104,4 +119,20 @@ foreach code 0 31
   destroy all
   setplot const
 end
+
+* integrator common-mode loop, the same at every code
+alter @vpint[acmag]=1
+ac dec 20 10k 1g
+let vx1 = v(drive_int)
+let ix1 = i(vpint)
+set first = $curplot
+alter @vpint[acmag]=0
+alter @ipint[acmag]=1
+ac dec 20 10k 1g
+let vx2 = v(drive_int)
+let ix2 = i(vpint)
+let loop_int = -1 / (1 - 1 / (2 * ({$first}.ix1 * vx2 - {$first}.vx1 * ix2) + {$first}.vx1 + ix2))
+let gain_db = db(loop_int)
+let margin = 180 + cph(loop_int) * 180 / pi
+meas ac pm_min_deg find margin when gain_db=0 fall=1
 .endc

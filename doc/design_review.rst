@@ -28,7 +28,7 @@ First review
    * - A tone present during calibration leaks into both multiplier ports and is trimmed as offset.
      - serious
      - ``cal_zero`` shorts both multiplier inputs at their gates, behind the coupling capacitors.
-     - ``notch`` and ``depth_top`` keep the tone on through calibration, and so does ``depth_low``.
+     - ``notch`` and ``depth_top`` keep the tone on through calibration.
    * - The top centre at slow_cold has under 1 % of margin, and gate capacitance that grows with the
        code lowers it further.
      - serious
@@ -76,12 +76,11 @@ Second review
    * - A tone present during calibration leaves a false product on the multiplier's coupling
        capacitors when cal_zero falls, which drives vatt to its limit as the loop starts.
      - serious
-     - cal_zero falls with int_reset still high, and int_reset is held 24 more clocks. That is four
-       time constants of a 1 MHz coupling corner, but the multiplier's corner came out at 0.53 to
-       0.78 MHz, so the wait covers only 2.4 to 3.6 of them. Still open: the wait or the corner must
-       move.
-     - ``logic_bench`` checks the order and the wait; ``depth_top`` and ``depth_low`` keep the tone on
-       through calibration
+     - cal_zero falls with int_reset still high, and int_reset is held 48 more clocks (1.45 us). The
+       multiplier's slower coupling corner is 0.46 MHz at slow_cold (the ``out`` side, read from an
+       ``.ac`` run of the channel), so the wait covers 4.2 of its time constants.
+     - ``logic_bench`` checks the order and the 48-clock wait; ``notch`` and ``depth_top`` keep the
+       tone on through calibration, and ``depth_low`` has it on when cal_zero falls
    * - The trim DAC's LSB, taken from the constant-gm bias, goes as 1/(mobility R)^2 against a K that
        goes as mobility, so one LSB size cannot hold the offset budget and the trim range at once.
      - serious
