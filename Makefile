@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic test main gated gm_unit crossed step_check mismatch clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 

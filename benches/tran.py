@@ -160,12 +160,14 @@ def transient(name, lines, stop, step, ramp, record_from=0.0):
     """
     supply = "vsup vdd 0 pwl(0 0 1u {vdd})" if ramp else "vsup vdd 0 {vdd}"
     body = head(f"{name} transient") + [supply] + lines
-    body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n)",
+    body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n) v(vdd)",
+             ".save " + " ".join(f"v(trim{bit})" for bit in range(6)),
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {step:.4e} {stop:.6e} {record_from:.6e}{' uic' if ramp else ''}", "linearize",
              "let vin = v(in_p) - v(in_n)", "let vout = v(out_p) - v(out_n)", "let vatt = v(xdut.vatt_p) - v(xdut.vatt_n)",
              "let notch_on = v(notch_on)", "let cal_done = v(cal_done)",
-             f"wrdata {name}.txt vin vout notch_on cal_done vatt", ".endc"]
+             "let trim = (32 * v(trim5) + 16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdd)",
+             f"wrdata {name}.txt vin vout notch_on cal_done vatt trim", ".endc"]
     run(name, body)
     return wave.read(folder() / f"{name}.txt")
 
@@ -245,7 +247,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["notch", "depth_top", "depth_low", "depth_mid", "current", "noise", "gated"])
     parser.add_argument("--full-step", action="store_true",
-                        help="tone on through the search and the step held from the start, to check the shortcut")
+                        help="the step held from the start of the run, to check the shortcut")
     arguments = parser.parse_args()
     period = 1 / CLOCK
 
@@ -269,7 +271,7 @@ def main():
         # that a tone present during calibration is covered. The others start it 1 us before cal_zero
         # falls. The step is held to a sixteenth of the tone period only while the tone is on.
         search = reset_at + (start_clocks - 3) * period
-        through = arguments.bench in ("notch", "depth_top") or arguments.full_step
+        through = arguments.bench in ("notch", "depth_top")
         quiet = search - 1e-6 if through else search + 456 * period - 1e-6
         record_from = 0.0 if arguments.full_step else quiet
         if code is not None:

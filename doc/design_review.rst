@@ -87,3 +87,78 @@ Second review
      - The DAC reference is the output of a replica of the multiplier with fixed DC inputs, so the
        LSB follows K. The LSB is 20.5, 25.8 and 30.3 mV2 at slow_cold, tt and fast_hot.
      - ``lms_core_check`` (a design bench, run by hand at each corner); ``depth_small`` at tt
+
+Review of the first cut
+-----------------------
+
+The first whole channel was reviewed after its first CI run, from its netlists, benches and transient
+records. The cases below held for that cut. Figures in the fix column are from ``signoff sim`` runs of
+the bench named, on the schematic, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The start-up row could not fail: the final value came from the record itself, and the bias
+       lines carried stand-in loads far lighter than the channel's.
+     - serious
+     - The bench ramps the whole channel (100 ns and 2 us) and also starts it with the supply up and
+       the bias core held in its zero-current state. Every bias line is held to the operating point
+       of the same deck, and the start-up node must end low. The planted fault that leaves out the
+       start-up device passes both ramps but fails the held start (the start-up node ends at 1.8 V).
+     - ``startup`` at every corner; the fault ``bias_no_startup``
+   * - The top centre at slow_cold had 0.036 % of margin, and the multiplier's coupling MIMs put their
+       bottom plates on ``bp``.
+     - serious
+     - The coupling MIMs are flipped, bottom plates on the gates. Switched MOS capacitors in each slice
+       load keep the capacitance of ``bp`` and ``lp`` the same at every code, which made the code steps
+       equal and raised the ratio of the top centre to the largest step by 2.4 %. The integrating
+       capacitors were resized for equal margins.
+     - ``centres`` at every corner, with the extracted core
+   * - The drawn cells held 61 MIM wire-load estimates under the generator's 2 um minimum.
+     - serious
+     - The four core cells hold devices only. The drawn core's extraction gives its wiring, and the
+       estimates between blocks stay as plain capacitors in ``pohtra``.
+     - LVS of ``lms_core``
+   * - With the notch disabled a 100 mV tone left the output at +1.25 dB (slow_cold) and -1.79 dB
+       (fast_hot), because the vi path's gain was gm times RL.
+     - serious
+     - The vi pair runs in moderate inversion with a degeneration resistor of the load's own poly, so
+       its gain is a resistor ratio whose 1/gm share follows the sheet resistance. A zero across the
+       degeneration follows the load pole. Passband -0.14 to +0.17 dB at the three corners, .ac and
+       100 mV tones alike.
+     - ``passband`` (.ac and tones at 1, 10, 50, 150 and 264 MHz) at every corner and at the crossed
+       corners
+   * - At slow_cold the integrator's common-mode loop held vatt's common mode 220 mV below its
+       reference and then jumped, and the summer's gain-control tail sat in triode, so vatt wandered
+       and neither settling row could be measured.
+     - serious
+     - The integrator's common-mode loop is proportional plus integral, with the integral path held
+       with the loop, and holds vatt's common mode within 15 mV of its reference at every corner. The
+       summer's gain control is folded onto PMOS mirrors, so its tails have 0.12 V or more above
+       saturation over the whole vatt range.
+     - ``notch``, ``depth_low``, ``depth_top`` at every corner; the integrator's loop in ``stability``
+   * - The biquad's common-mode loops had 8 to 10 dB of gain, so ``bp`` sat 143 mV below ``vcm`` at
+       slow_cold and the damping and resonator tails were at the edge of triode.
+     - moderate
+     - Wider sense pairs in ``cmfb`` give about 19 dB of loop gain, ``bp`` sits 80 mV below ``vcm``
+       and those tails have 49 mV of margin at slow_cold.
+     - ``stability``, ``centres`` at slow_cold
+   * - The core benches biased ``lms_core`` with fixed currents and voltages.
+     - moderate
+     - ``depth_small`` and ``lms_core_check`` bias the core from ``bias_gm`` at the corner.
+     - ``depth_small``
+   * - The noise figure was ngspice's input-referred density through the notched gain.
+     - moderate
+     - The ``noise`` bench also prints ``vn_output_nv``, the output noise over the gain with the notch
+       disabled. The row is unchanged.
+     - ``noise``
+   * - The whole CI run took 56 minutes on 8 cores, too long for a 2-core machine.
+     - serious
+     - The depth benches start from an operating point with a 3 us start delay, the step is held to a
+       sixteenth of the tone period only while the tone is on, and the receiver clock is a sine.
+     - The CI run's own wall and simulation times, printed at its end; ``make step_check``

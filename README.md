@@ -54,12 +54,23 @@ Two commands set up and check a clone on a machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make main` | Builds the netlists and the logic, runs the whole channel at typical with the logic in Icarus (the `notch` bench), and writes `build/main/notch_spectrum.png`, the output spectrum with the notch off and settled |
+| `make main` | Builds the netlists, the drawn core and the logic, runs the whole channel at typical with the logic in Icarus (the `notch` bench), and writes `build/main/notch_spectrum.png`, the output spectrum with the notch off and settled |
 | `make test` | Runs the tests of the measurement code (pytest) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the Python packages in `requirements.txt`, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with its wall time and the processor time of all the tools it ran, which bounds the sum of the simulation times.
 
-The project needs ngspice, xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+Runs that no row names, and sweeps too long for CI, are make targets. Their results are recorded in `doc/`.
+
+| Target | Run |
+|---|---|
+| `make layout` | Draws `lms_core` in Magic into `build/layout/` and writes `doc/lms_core_layout.png` |
+| `make crossed` | The shortest bench of each block at four crossings of the supply, temperature and process ranges (`benches/crossed.toml`) |
+| `make mismatch` | The core's 12 mismatch samples at slow_cold and fast_hot |
+| `make step_check` | `depth_low` as CI runs it and with the time step held from the start |
+| `make gated` | The notch gated one symbol in three |
+| `make gm_unit` | gm of one unit transconductor against amplitude |
+
+The project needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -67,9 +78,10 @@ The project needs ngspice, xschem, Icarus Verilog and the SKY130 kit under `$PDK
 |---|---|
 | `cells/` | Leaf cells as xschem schematics: bias_gm, gm_cell, slice_load, cmfb, incouple, summer, multiplier, integrator, trim_dac, comparator |
 | `spice/` | Levels above, hand-written SPICE: biquad, lms_core, pohtra |
+| `layout/` | The Magic script that draws lms_core, and its picture script |
 | `logic/` | pohtra_ctrl in SystemVerilog, its testbenches and the d_cosim wrapper (see `logic/README.md`) |
 | `benches/` | ngspice benches and the transient bench script |
-| `pohtra/` | Python measurement code (depth, settling, centres, start-up, spectrum plot) |
+| `pohtra/` | Python measurement code (depth, settling, centres, passband, start-up, spectrum plot) |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `tests/` | Tests of the measurement code, their cases, and the planted faults |
 | `doc/` | Design review table and design notes |
