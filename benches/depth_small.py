@@ -102,7 +102,7 @@ def gain():
         "vtr0 trim0 0 dc 0",
         ".save v(vatt_p) v(vatt_n) v(bp_p) v(bp_n) v(out_p) v(out_n)",
         ".control",
-        f"tran 0.25n {stop_2 + 10e-9:.6e} 0 0.5n",
+        f"tran 0.5n {stop_2 + 10e-9:.6e} 0 1n",
         "let vd = v(vatt_p) - v(vatt_n)", "let vbp = v(bp_p) - v(bp_n)", "let vout = v(out_p) - v(out_n)",
         f"meas tran amp_bp pp vbp from={start:.6e} to={stop:.6e}",
         f"meas tran amp_out pp vout from={start:.6e} to={stop:.6e}",
@@ -168,7 +168,7 @@ def calibrate():
     therm = " ".join(f"therm{k}" for k in range(31))
     lines = head("lms_core calibration by the logic") + core() + [
         "vab ab 0 dc 0", "vao ao 0 dc 0",
-        f"vclk clk 0 pulse(0 {{vdd}} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})",
+        f"vclk clk 0 sin({{vdd/2}} {{vdd/2}} {CLOCK:.6e} 0 0 -90)",
         f"vrst rst_n 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 1e-9:.6e} {{vdd}})",
         "vreq notch_req 0 dc 0", "vcal cal_req 0 dc 0",
     ] + [f"vcode{bit} code{bit} 0 dc 0" for bit in range(5)] + [
@@ -178,7 +178,8 @@ def calibrate():
         f'.include "{logic_copy(SHORT_START[0])}"',
         ".save v(cal_done) " + " ".join(f"v(trim{bit})" for bit in range(6)),
         ".control",
-        f"tran 2n {stop:.6e}",
+        # no tone here, so the step is left to the error control up to 10 ns
+        f"tran 2n {stop:.6e} 0 10n",
         f"meas tran done_at when v(cal_done)={supply / 2:.4f} rise=1",
         f"meas tran done_level find v(cal_done) at={read:.6e}",
     ] + [f"meas tran bit{bit} find v(trim{bit}) at={read:.6e}" for bit in range(6)] + [".endc"]

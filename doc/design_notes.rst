@@ -190,3 +190,60 @@ the core out of its zero-current state through its capacitances. The bench there
 the channel with the supply up and the core held in that state by initial conditions, which only the
 start-up device can leave. The slow ramp is 2 us, because a 10 us ramp of the whole channel drove the
 solver to steps under 1 ns near 1.3 V and took over ten minutes.
+
+Summer gain that did not track
+------------------------------
+
+The vi path's gain was gm times RL with light degeneration. Raising the degeneration alone still
+left 1.4 dB of spread over the corners, because the output conductance of the short dummy pair and of
+the vi pair shunted RL by 12 to 25 %, differently at each corner. Matching the vi pair to the bias
+core's devices (L = 1 um) made it worse: in strong inversion its gm stayed within 4 % while the poly
+moved by 11 %, a 3.2 dB spread. The vi pair now runs in moderate inversion (W = 128 um, L = 0.2 um),
+where 1/gm follows the poly sheet within about 2 %, the degeneration resistor is of the load's poly,
+the dummy pair is L = 0.5 um, and a zero across the degeneration follows the load pole at 264 MHz.
+
+The gain-control pair was stacked under the band-pass pair, so its drains sat at the band-pass
+pair's source (0.30 V at slow_cold) under gates near 1.07 V and it ran in triode, which pinned its
+tail node. The pair now steers current into PMOS mirrors that inject into fixed sinks under the
+band-pass and dummy pairs, so nothing is stacked under the band-pass pair and the current in the
+loads does not depend on vatt or notch_on.
+
+Integrator common mode off its reference
+----------------------------------------
+
+The integrator's common-mode loop was proportional only, with 3 to 13 uS of gain. The multiplier's
+common-mode sink moves by about 11 % of ibias over the corners against a fixed share that tracks the
+other way, so the loop settled 46 mV (tt) to 206 mV (slow_cold) from its reference with a tone
+present, and the summer's gain control turned that into a differential error. Resizing left 77 mV at
+slow_cold, so the loop is now proportional plus integral: the sense currents are mirrored into an
+integrating node that sets the fixed share, and a switch opened by lms_hold freezes it while the loop
+is held. The common mode now holds within 15 mV of vatt_cm at every corner in the core bench.
+
+The first integral path mirrored a W = 2 um device against a W = 8 um one and settled 65 mV off,
+because narrow-width and drain-voltage effects made the ratio 0.29 instead of 0.25. Its mirrors are
+now unit devices at L = 8 um with matched drain voltages. With the integrating capacitor at 0.2 pF
+the integral zero sat near the crossover and the phase margin was 44 to 59 degrees, so it is 0.5 pF.
+
+Drawn core wiring
+-----------------
+
+Device centres off the 10 nm grid made some vias too narrow for Magic to cut, so strips floated in
+LVS. Centres and vias are now snapped to 10 nm. A helper procedure of the layout script named
+``snap`` clashed with a Magic command that the device generator calls, and the device cells came out
+empty until it was renamed.
+
+The extracted core's loop gain is about 55 % of the schematic's: the wiring adds about 130 fF to each
+multiplier gate behind its 1 pF coupling capacitor and about 135 fF to each of vatt_p and vatt_n
+against the 0.33 pF integrating capacitor. The comparator's internal nodes carry 76.6 fF (op) and
+68.6 fF (on), which gives it a systematic offset, and the calibration of the extracted core at tt
+ends at trim code 36 with 113 mV2 of loop offset left, where the schematic ends at 32 with almost
+none (``depth_small`` at tt, nominal sample).
+
+Bench shortcut against the full step
+------------------------------------
+
+``make step_check`` ran ``depth_low`` at tt as CI runs it and with the time step held to a sixteenth
+of the tone period from the start of the run, on the design of commit 90a66c6 with the extracted
+core. The depth was 29.60 and 29.68 dB and the settling time 0.959 and 0.953 us, with trim code 36 in
+both. An earlier form of the check also kept the tone on through the search in the held run, and
+then differed by 0.36 dB, because a tone present during calibration moves the trim slightly.
