@@ -11,45 +11,45 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=vcm}
 C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=vbn}
 C {devices/opin.sym} -400 240 0 0 {name=p6 lab=vcmfb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l0 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=ta}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-T {sense pairs twice as wide as a unit pair, for about 19 dB of loop gain, which keeps bp within 80 mV of vcm and the unit tails out of triode at slow_cold} -20 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {sense pairs at 2.4 um and four unit tails, for about 23 dB of loop gain on bp, which keeps bp within 80 mV of vcm and the unit tails out of triode at slow_cold. Wider pairs cost phase margin on the bp loop at code 0} -20 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2 L=0.5 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l4 lab=vcmfb}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l5 lab=vcm}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l6 lab=ta}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M3 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M3 L=0.5 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l9 lab=inn}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l10 lab=tb}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M4 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M4 L=0.5 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l12 lab=vcmfb}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l13 lab=vcm}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l14 lab=tb}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l16 lab=ta}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l19 lab=vss}
-T {16.7 uA, a unit tail} -20 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M6 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {66.8 uA, four unit tails, so that M7 drives the 70 long load gates on vcmfb from a low impedance} -20 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M6 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 170 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l23 lab=vss}
-T {16.7 uA} 220 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 200 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {66.8 uA} 220 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 200 0 0 {name=M7 L=1.5 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l25 lab=vcmfb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l26 lab=vcmfb}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l27 lab=vdd}
-T {twice a load, so balance gives loads half a tail} 460 245 0 0 0.2 0.2 {}
+T {eight lp loads at the load length, so balance gives loads half a tail} 460 245 0 0 0.2 0.2 {}
 C {devices/capa.sym} 720 200 0 0 {name=C1 value=2f m=1}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l28 lab=ta}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l29 lab=vss}
