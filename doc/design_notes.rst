@@ -147,9 +147,11 @@ adds to ``bp`` would have failed ``centre_highest``.
 Each ``slice_load`` now holds four MOS capacitors, one on each of ``bp_p``, ``bp_n``, ``lp_p`` and
 ``lp_n``, whose source and drain are tied to the slice's enable. While the slice is off their channel
 is present, and while it is on it is gone, so the capacitance on the integrating nodes no longer
-depends on the code. With W = 0.8 um on ``bp`` and 0.55 um on ``lp`` (L = 1 um) the last step is
-within 1.5 % of the first at every corner, and the integrating capacitors were sized again for equal
-margins on the top centre and the largest step.
+depends on the code. They were sized (W = 0.8 um on ``bp`` and 0.55 um on ``lp``, L = 1 um) so that
+the last step came within 1.5 % of the first at every corner, and the integrating capacitors were
+sized again for equal margins on the top centre and the largest step. The longer loads of the note on
+the centre gain leave some channel under the loads of slices that are off, so the capacitors are now
+0.68 um and 0.47 um wide.
 
 Common-mode error of the biquad
 -------------------------------
@@ -247,3 +249,23 @@ of the tone period from the start of the run, on the design of commit 90a66c6 wi
 core. The depth was 29.60 and 29.68 dB and the settling time 0.959 and 0.953 us, with trim code 36 in
 both. An earlier form of the check also kept the tone on through the search in the held run, and
 then differed by 0.36 dB, because a tone present during calibration moves the trim slightly.
+
+Centre gain of the biquad over corners
+--------------------------------------
+
+The loop can balance only if the biquad's gain at the centre of a code, H, holds over the corners and
+codes, because the summer's gain control covers about plus or minus 20 %. H was 0.73 to 0.78 at tt
+and slow_cold but 0.50 (code 0) to 0.62 (code 31) at fast_hot, so there the loop needed vatt near
++0.59 V, outside its range, and ``depth_low`` fell to 22.4 dB. The damping unit sets H as
+gm1/(gm2 + g_out), and at fast_hot each slice's ``bp`` load (W = 6 um, L = 0.5 um) had 22 uS of output
+conductance at 0.47 V against a saturation voltage of 0.386 V, next to a unit's 53 uS.
+
+The loads are now W = 36 um, L = 1.5 um on ``bp`` and W = 12 um, L = 1.5 um on ``lp``, with 4.5 uS and
+1.5 uS of output conductance at fast_hot. The common-mode loops then had 28 to 34 dB of gain and the
+load gates put a pole on ``vcmfb`` near the output pole (20 degrees of phase margin), so ``cmfb`` runs
+at four times the current with 2.4 um sense pairs and a diode of eight loads, all of C2 goes to
+ground, and a quarter of C1 is split to ground to give the ``bp`` loop at code 0 its dominant pole.
+H is now 0.87 to 0.91 at tt and slow_cold and 0.82 (code 0) to 0.87 at fast_hot, 5.7 % under tt at
+worst. The loads of slices that are off still keep a weak channel on ``bp``, which leaves that 5.7 %.
+Loads of W = 60 um, L = 2 um brought it to 3.2 % but left 15 mV of tail margin at slow_cold, so they
+were not kept.
