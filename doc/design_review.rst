@@ -145,8 +145,9 @@ the bench named, on the schematic, unless they say otherwise.
    * - The biquad's common-mode loops had 8 to 10 dB of gain, so ``bp`` sat 143 mV below ``vcm`` at
        slow_cold and the damping and resonator tails were at the edge of triode.
      - moderate
-     - Wider sense pairs in ``cmfb`` give about 19 dB of loop gain, ``bp`` sits 80 mV below ``vcm``
-       and those tails have 49 mV of margin at slow_cold.
+     - Wider sense pairs in ``cmfb`` and long loads of low output conductance give the common-mode
+       loops 28 to 34 dB of gain. At slow_cold ``bp`` sits 79 mV and ``lp`` 91 mV below ``vcm``, and
+       the unit tails have 40 mV or more above saturation.
      - ``stability``, ``centres`` at slow_cold
    * - The core benches biased ``lms_core`` with fixed currents and voltages.
      - moderate
