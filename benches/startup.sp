@@ -14,8 +14,8 @@ vsrcp src_p 0 dc 0.9
 vsrcn src_n 0 dc 0.9
 .include static.inc
 
-* every bias line, and the start-up node, which must end low
-.save v(xdut.vbn) v(xdut.vcm) v(xdut.vatt_cm) v(xdut.ilms) v(xdut.isum) v(xdut.xbias.su)
+* every bias line, the core current as the voltage on its resistor, and the start-up node, which must end low
+.save v(xdut.vbn) v(xdut.vcm) v(xdut.vatt_cm) v(xdut.ilms) v(xdut.isum) v(xdut.xbias.su) v(xdut.xbias.nr)
 
 .control
 set wr_singlescale
@@ -28,6 +28,7 @@ let vcm_op = v(xdut.vcm)
 let vatt_cm_op = v(xdut.vatt_cm)
 let ilms_op = v(xdut.ilms)
 let isum_op = v(xdut.isum)
+let core_op = v(xdut.xbias.nr)
 
 * a ramp of 0 stands for the supply already up with the core held in its zero-current state
 foreach ramp 100n 2u 0
@@ -46,11 +47,13 @@ foreach ramp 100n 2u 0
   let ilms = v(xdut.ilms)
   let isum = v(xdut.isum)
   let su = v(xdut.xbias.su)
+  let core = v(xdut.xbias.nr)
   let vbn_op = zero + op1.vbn_op
   let vcm_op = zero + op1.vcm_op
   let vatt_cm_op = zero + op1.vatt_cm_op
   let ilms_op = zero + op1.ilms_op
   let isum_op = zero + op1.isum_op
-  wrdata startup_$ramp vbn vcm vatt_cm ilms isum su vbn_op vcm_op vatt_cm_op ilms_op isum_op
+  let core_op = zero + op1.core_op
+  wrdata startup_$ramp vbn vcm vatt_cm ilms isum su core vbn_op vcm_op vatt_cm_op ilms_op isum_op core_op
 end
 .endc

@@ -17,7 +17,11 @@ Each channel subtracts a band-pass copy of its input from the input itself. The 
    [pohtra_ctrl] SystemVerilog: code decode, calibration SAR, notch sequencing
 ```
 
-The multiplier, integrator, trim DAC and comparator form the core, `lms_core`.
+The multiplier, integrator, trim DAC and comparator form the core, `lms_core`. It is drawn in Magic by one script (`layout/lms_core.tcl`), and every bench that holds the core simulates its extracted netlist (capacitance only).
+
+![lms_core as drawn](doc/lms_core_layout.png)
+
+The picture is written by `layout/lms_core_png.py` when `make layout` runs.
 
 ## Results
 
