@@ -7,8 +7,11 @@ set rows [dict create]
 set stack_rows [dict create]
 set mims [dict create]
 set stack analog
-# high-impedance nets whose trunks keep a wider gap to their neighbours
+# high-impedance nets, with trunks nearest the rows and an empty track either side
 set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n}
+
+# comparator nets that must see equal wiring, each couple on neighbouring tracks and trunks
+set balanced {{cmp_op cmp_on} {cmp_sp cmp_sn} {cmp_q cmp_qb} {cmp_xp cmp_xn}}
 
 # ports in the schematic's order
 set ports {vdd vss ibias bp_p bp_n out_p out_n vatt_p vatt_n vatt_cm
@@ -320,14 +323,68 @@ proc build_stack {stack x0 shared} {
         if {[lindex $mim 0] eq "ring"} {set nets [concat vss [lrange [lindex $mim 2] 1 2]]}
         foreach net $nets {dict lappend seen $net mim}
     }
-    set trunks [dict create]
-    set tx [expr {$right + 1.0}]
+
+    # channels each trunk spans, capacitor and shared nets all of them
+    set first {}
+    set rest {}
     dict for {net where} $seen {
-        if {[llength $where] > 1} {
-            set gap [expr {$net in $::quiet ? 0.8 : 0.0}]
-            dict set trunks $net [expr {$tx + $gap}]
-            set tx [expr {$tx + 0.8 + 2 * $gap}]
+        if {[llength $where] < 2} continue
+        set low 1e9
+        set high -1e9
+        foreach channel $where {
+            if {$channel eq "mim" || ($channel eq "outside" && $net in $shared)} {
+                set low -1e9
+                set high 1e9
+            } elseif {$channel ne "outside"} {
+                set i [expr {2 * [string range $channel 1 end] + ([string index $channel 0] eq "s")}]
+                set low [expr {min($low, $i)}]
+                set high [expr {max($high, $i)}]
+            }
         }
+        if {$net in $::quiet || $net in [concat {*}$::balanced]} {
+            lappend first [list $net $low $high]
+        } else {
+            lappend rest [list $net $low $high [expr {$high - $low}]]
+        }
+    }
+
+    # quiet nets nearest the rows in columns of their own, the others sharing a column
+    # where their channels are at least a row apart
+    set trunks [dict create]
+    set columns {}
+    set tx [expr {$right + 1.0}]
+    foreach net $::quiet {
+        if {[lsearch -index 0 $first $net] >= 0} {
+            dict set trunks $net [expr {$tx + 0.8}]
+            set tx [expr {$tx + 2.4}]
+        }
+    }
+    foreach couple $::balanced {
+        if {[lsearch -index 0 $first [lindex $couple 0]] >= 0} {
+            dict set trunks [lindex $couple 0] [expr {$tx + 0.8}]
+            dict set trunks [lindex $couple 1] [expr {$tx + 1.6}]
+            set tx [expr {$tx + 3.2}]
+        }
+    }
+    foreach entry [lsort -real -index 3 $rest] {
+        lassign $entry net low high
+        set chosen -1
+        for {set c 0} {$c < [llength $columns]} {incr c} {
+            set free 1
+            foreach span [lindex $columns $c 1] {
+                lassign $span l h
+                if {$low < $h + 2 && $high > $l - 2} {set free 0; break}
+            }
+            if {$free} {set chosen $c; break}
+        }
+        if {$chosen < 0} {
+            lappend columns [list $tx {}]
+            set chosen [expr {[llength $columns] - 1}]
+            set tx [expr {$tx + 0.8}]
+        }
+        lassign [lindex $columns $chosen] position used
+        lset columns $chosen [list $position [concat $used [list [list $low $high]]]]
+        dict set trunks $net $position
     }
     set trunk_right $tx
 
@@ -351,8 +408,13 @@ proc build_stack {stack x0 shared} {
             lappend intervals [list $net $low $high]
         }
         set ends {}
+        set held {}
         foreach interval [lsort -real -index 1 $intervals] {
             lassign $interval net low high
+            if {$net in [concat {*}$::balanced]} {
+                lappend held $net $high
+                continue
+            }
             set chosen -1
             for {set t 0} {$t < [llength $ends]} {incr t} {
                 if {[lindex $ends $t] < $low - 1.0} {set chosen $t; break}
@@ -365,7 +427,41 @@ proc build_stack {stack x0 shared} {
             }
             dict set ::track $channel $net $chosen
         }
-        dict set track_count $channel [llength $ends]
+
+        # balanced couples on tracks of their own, swapping sides from one channel to the next
+        set group [lrepeat [llength $ends] ""]
+        set swap [expr {[string index $channel 0] eq "s"}]
+        foreach couple $::balanced {
+            if {$swap} {set couple [lreverse $couple]}
+            foreach net $couple {
+                if {[dict exists $held $net]} {
+                    dict set ::track $channel $net [llength $ends]
+                    lappend ends [dict get $held $net]
+                    lappend group $couple
+                }
+            }
+        }
+
+        # an empty track either side of a quiet net or a couple
+        set slots {}
+        set slot 0
+        set previous ""
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            set kind [lindex $group $t]
+            foreach net $::quiet {
+                if {[dict exists $::track $channel $net] && [dict get $::track $channel $net] == $t} {set kind $net}
+            }
+            if {$t > 0 && ($kind ne "" || $previous ne "") && $kind ne $previous} {incr slot}
+            lappend slots $slot
+            incr slot
+            set previous $kind
+        }
+        if {[dict exists $::track $channel]} {
+            dict for {net t} [dict get $::track $channel] {
+                dict set ::track $channel $net [lindex $slots $t]
+            }
+        }
+        dict set track_count $channel $slot
     }
 
     # rows stacked with a gate channel below and a drain channel above each
@@ -441,6 +537,16 @@ proc build_stack {stack x0 shared} {
                 lappend xs $t
                 stack12 $t $ty
                 dict lappend ::trunk_low $stack:$net $ty
+            }
+            # both tracks of a couple run over the span of the two, so their lengths match
+            foreach couple $::balanced {
+                if {$net ni $couple} continue
+                foreach tap $taps {
+                    if {[lindex $tap 0] eq $channel && [lindex $tap 1] in $couple} {lappend xs [lindex $tap 2]}
+                }
+                foreach other $couple {
+                    if {[dict exists $::trunk_x $stack:$other]} {lappend xs [dict get $::trunk_x $stack:$other]}
+                }
             }
             set xs [lsort -real $xs]
             paint_box metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] \
@@ -596,13 +702,14 @@ row mult_zero {
     {m_mz3_2 nl 10 0.15 1 m_go_p cal_zero m_go_n vss} {m_mz3_3 nl 10 0.15 1 m_go_p cal_zero m_go_n vss}
 }
 
-# multiplier resistors, bias ladder first
+# multiplier resistors, bias ladder first. The gate resistors have an odd number of segments,
+# which puts their gate ends in the channel below, next to the zero switches.
 row resistors [concat [resistor m_rs1 194 vss m_t1lo 8] [resistor m_rs2 10 m_t1lo m_t1 1] \
     [resistor m_rs3 10 m_t1 m_t1hi 1] [resistor m_rs4 94 m_t1hi m_t2lo 4] [resistor m_rs5 4 m_t2lo m_t2 1] \
     [resistor m_rs6 4 m_t2 m_t2hi 1] [resistor m_rs7 284 m_t2hi vdd 12] [resistor m_rf1 100 m_vcg vatt_cm 4] \
     [resistor m_rbl0 70 m_sbl0 vdd 3] [resistor m_rbl1 70 m_sbl1 vdd 3] [resistor m_rbl2 70 m_sbl2 vdd 3] \
-    [resistor m_rb1 230 m_t1 m_gbp_p 10] [resistor m_rb2 230 m_t1 m_gbp_n 10] \
-    [resistor m_rb3 230 m_t2 m_go_p 10] [resistor m_rb4 230 m_t2 m_go_n 10]]
+    [resistor m_rb1 230 m_t1 m_gbp_p 11] [resistor m_rb2 230 m_t1 m_gbp_n 11] \
+    [resistor m_rb3 230 m_t2 m_go_p 11] [resistor m_rb4 230 m_t2 m_go_n 11]]
 
 # tail sinks, cascodes and the nmos bias, mirror pairs interleaved
 set sink_dummy {m_ds n 13.05 4 1 vss vss vss vss}
@@ -612,9 +719,6 @@ row mult_sinks [concat \
     {m_mb0 n 10 4 1 ibias ibias vss vss} {m_mb1 n 10 4 1 m_pb ibias vss vss}
     {m_mbl3 n 5 4 1 m_vbl ibias vss vss}} \
     [pair_row $sink_dummy {m_ms1 n 13.05 4 1 m_z1 ibias vss vss} {m_ms2 n 13.05 4 1 m_z2 ibias vss vss} 1]]
-row mult_cascodes [concat \
-    [pair_row [lreplace $cascode_dummy 0 0 m_dcr] {m_mc1r n 8 4 1 m_ya m_vcg m_xar vss} {m_mc2r n 8 4 1 m_yb m_vcg m_xbr vss} 1] \
-    [pair_row $cascode_dummy {m_mc1 n 8 4 1 m_ca m_vcg m_xa vss} {m_mc2 n 8 4 1 m_cb m_vcg m_xb vss} 1]]
 
 # pmos loads and the replica mirror
 row mult_loads [concat {{m_dbl_l pl 10 8 1 vdd vdd vdd vdd}
@@ -626,12 +730,10 @@ row mult_mirror [concat \
     [pair_row {m_dm pl 20 4 1 vdd vdd vdd vdd} {m_mm1 pl 20 4 1 m_yb m_yb vdd vdd} {m_mm2 pl 20 4 1 m_ya m_yb vdd vdd} 1] \
     [pair_row {m_dn pl 10 4 1 vdd vdd vdd vdd} {m_mm3 pl 10 4 1 m_ya m_ya vdd vdd} {m_mm4 pl 10 4 1 iref m_ya vdd vdd} 1]]
 
-# hold switches into vatt, next to the integrator
-row mult_hold {
-    {m_mh2 n 0.5 0.15 1 m_holdb lms_hold vss vss} {m_mh1 p 1 0.15 1 m_holdb lms_hold vdd vdd}
-    {m_mw3 pl 1 0.35 1 dump m_holdb m_ca vdd} {m_mw4 pl 1 0.35 1 dump m_holdb m_cb vdd}
-    {m_mw1 pl 1 0.35 1 vatt_n lms_hold m_ca vdd} {m_mw2 pl 1 0.35 1 vatt_p lms_hold m_cb vdd}
-}
+# cascodes last, next to the hold switches they feed
+row mult_cascodes [concat \
+    [pair_row [lreplace $cascode_dummy 0 0 m_dcr] {m_mc1r n 8 4 1 m_ya m_vcg m_xar vss} {m_mc2r n 8 4 1 m_yb m_vcg m_xbr vss} 1] \
+    [pair_row $cascode_dummy {m_mc1 n 8 4 1 m_ca m_vcg m_xa vss} {m_mc2 n 8 4 1 m_cb m_vcg m_xb vss} 1]]
 
 mim m_cc1 22.3 bp_p m_gbp_p
 mim m_cc2 22.3 bp_n m_gbp_n
@@ -739,13 +841,12 @@ splitter
 row dac_resistors [concat [resistor dac_rb3 300 dac_vcd vdd 12] [resistor dac_rb2 150 dac_vdv dac_vcd 6] \
     [resistor dac_rb1 225 dac_nb dac_vdv 9]]
 extend dac_resistors {
-    {dac_mkxn n 10 4 3 vdd dac_vcd dac_cxn vss} {dac_mkn n 2 4 1 dac_kn dac_vcd dac_cn vss}
-    {dac_mkp n 2 4 1 dac_kp dac_vcd dac_cp vss} {dac_mkxp n 10 4 3 vdd dac_vcd dac_cxp vss}
+    {dac_mkxn n 10 4 3 vdd dac_vcd dac_cxn vss} {dac_mkxp n 10 4 3 vdd dac_vcd dac_cxp vss}
 }
 mim dac_cd1 9.8 dac_vdv vss
 mim dac_cd2 9.8 dac_vcd vss
 
-# comparator and the DAC's output switches, next to the integrator to keep vatt short
+# comparator, next to the integrator to keep vatt short
 set stack analog
 set comparator_n [concat {
     {cmp_m1 n 4 0.15 1 cmp_ct cmp_clk vss vss}
@@ -767,42 +868,54 @@ set comparator_p {
     {cmp_mo1p p 1 0.15 1 cmp_qi cmp_q vdd vdd} {cmp_mo2p p 2 0.15 1 cmp_out cmp_qi vdd vdd}
     {cmp_mo3p p 1 0.15 1 cmp_qbi cmp_qb vdd vdd}
 }
-row comparator_n $comparator_n
-row comparator_p [concat $comparator_p {
-    {dac_mw1 pl 1 0.35 1 vatt_n lms_hold dac_kn vdd} {dac_mw2 pl 1 0.35 1 vatt_p lms_hold dac_kp vdd}
-    {dac_mw3 pl 1 0.35 1 dump dac_holdb dac_kn vdd} {dac_mw4 pl 1 0.35 1 dump dac_holdb dac_kp vdd}
-}]
 
-# integrator, drawn last because its common-mode loop is still moving
+# hold switches of the multiplier and the DAC, next to the integrator. The DAC's output
+# cascodes sit here too, because their drains hang on vatt whenever the loop runs.
+row mult_hold {
+    {m_mh2 n 0.5 0.15 1 m_holdb lms_hold vss vss} {m_mh1 p 1 0.15 1 m_holdb lms_hold vdd vdd}
+    {m_mw3 pl 1 0.35 1 dump m_holdb m_ca vdd} {m_mw4 pl 1 0.35 1 dump m_holdb m_cb vdd}
+    {dac_mw3 pl 1 0.35 1 dump dac_holdb dac_kn vdd} {dac_mw4 pl 1 0.35 1 dump dac_holdb dac_kp vdd}
+    {dac_mkn n 2 4 1 dac_kn dac_vcd dac_cn vss} {dac_mkp n 2 4 1 dac_kp dac_vcd dac_cp vss}
+    {m_mw1 pl 1 0.35 1 vatt_n lms_hold m_ca vdd} {m_mw2 pl 1 0.35 1 vatt_p lms_hold m_cb vdd}
+    {dac_mw1 pl 1 0.35 1 vatt_n lms_hold dac_kn vdd} {dac_mw2 pl 1 0.35 1 vatt_p lms_hold dac_kp vdd}
+}
+
+# integrator input pair, switches and loads
 set stack analog
-row int_tails [concat {{i_mf3 n 1.25 8 1 i_vpi ibias vss vss}} \
-    [pair_row {i_dt n 1.25 8 1 vss vss vss vss} {i_md5 n 1.25 8 1 i_td1 ibias vss vss} {i_md6 n 1.25 8 1 i_td2 ibias vss vss} 2]]
 row int_nmos {
+    {i_mh2 n 0.5 0.15 1 i_holdb lms_hold vss vss} {i_mr4 n 0.5 0.15 1 i_resetb int_reset vss vss}
     {i_dd_l n 1 4 1 vss vss vss vss}
     {i_md1 n 1 4 1 i_vpb vatt_p i_td1 vss} {i_md2 n 1 4 1 i_vpc vatt_cm i_td1 vss}
     {i_md4 n 1 4 1 i_vpc vatt_cm i_td2 vss} {i_md3 n 1 4 1 i_vpb vatt_n i_td2 vss}
     {i_dd_r n 1 4 1 vss vss vss vss}
-    {i_mh2 n 0.5 0.15 1 i_holdb lms_hold vss vss} {i_mr4 n 0.5 0.15 1 i_resetb int_reset vss vss}
     {i_mr1 nl 1 0.3 1 vatt_p int_reset vatt_n vss}
 }
+row int_switches {
+    {i_mv1 pl 14 2 1 i_vpr i_vpr vdd vdd}
+    {i_mh1 p 1 0.15 1 i_holdb lms_hold vdd vdd} {i_mr3 p 1 0.15 1 i_resetb int_reset vdd vdd}
+    {i_ms1 pl 1 0.35 1 i_vpf lms_hold i_vpi vdd} {i_ms2 pl 1 0.35 1 i_vpf i_resetb i_vpi vdd}
+    {i_mw3 pl 1 0.35 1 dump i_holdb i_kp vdd} {i_mw4 pl 1 0.35 1 dump i_holdb i_kn vdd}
+    {i_mw1 pl 1 0.35 1 vatt_p lms_hold i_kp vdd} {i_mw2 pl 1 0.35 1 vatt_n lms_hold i_kn vdd}
+    {i_mr2 pl 2 0.35 1 vatt_p i_resetb vatt_n vdd}
+    {i_ms3 pl 1 0.35 1 vatt_p i_resetb dump vdd} {i_ms4 pl 1 0.35 1 vatt_n i_resetb dump vdd}
+}
+row int_loads [concat \
+    [pair_row {i_df pl 10 8 1 vdd vdd vdd vdd} {i_mf1 pl 10 8 1 i_tp i_vpf vdd vdd} {i_mf2 pl 10 8 1 i_tn i_vpf vdd vdd} 1] \
+    [pair_row {i_dk pl 8 2 1 vdd vdd vdd vdd} {i_mk1 pl 8 2 1 i_kp i_vcp i_tp i_tp} {i_mk2 pl 8 2 1 i_kn i_vcp i_tn i_tn} 1]]
+
+# comparator rows, inputs at the bottom
+row comparator_n $comparator_n
+row comparator_p $comparator_p
+
+# integrator tails and bias, drawn last because its common-mode loop is still moving
+row int_tails [concat {{i_mf3 n 1.25 8 1 i_vpi ibias vss vss}} \
+    [pair_row {i_dt n 1.25 8 1 vss vss vss vss} {i_md5 n 1.25 8 1 i_td1 ibias vss vss} {i_md6 n 1.25 8 1 i_td2 ibias vss vss} 2]]
 row int_bias [concat {
     {i_db_l pl 2 8 1 vdd vdd vdd vdd} {i_mb0_0 pl 2 8 1 i_vpb i_vpb vdd vdd} {i_mb0_1 pl 2 8 1 i_vpb i_vpb vdd vdd}
     {i_mb1 pl 2 8 1 i_vpi i_vpb vdd vdd}
     {i_mb0_2 pl 2 8 1 i_vpb i_vpb vdd vdd} {i_mb0_3 pl 2 8 1 i_vpb i_vpb vdd vdd} {i_db_r pl 2 8 1 vdd vdd vdd vdd}
     {i_ma0 pl 8 2 2 i_vpc i_vpc vdd vdd}} \
     [pair_row {i_da pl 6 2 1 vdd vdd vdd vdd} {i_ma1 pl 6 2 1 i_tp i_vpc vdd vdd} {i_ma2 pl 6 2 1 i_tn i_vpc vdd vdd} 1]]
-row int_loads [concat \
-    [pair_row {i_df pl 10 8 1 vdd vdd vdd vdd} {i_mf1 pl 10 8 1 i_tp i_vpf vdd vdd} {i_mf2 pl 10 8 1 i_tn i_vpf vdd vdd} 1] \
-    [pair_row {i_dk pl 8 2 1 vdd vdd vdd vdd} {i_mk1 pl 8 2 1 i_kp i_vcp i_tp i_tp} {i_mk2 pl 8 2 1 i_kn i_vcp i_tn i_tn} 1]]
-row int_switches {
-    {i_mv1 pl 14 2 1 i_vpr i_vpr vdd vdd}
-    {i_mh1 p 1 0.15 1 i_holdb lms_hold vdd vdd} {i_mr3 p 1 0.15 1 i_resetb int_reset vdd vdd}
-    {i_mw1 pl 1 0.35 1 vatt_p lms_hold i_kp vdd} {i_mw2 pl 1 0.35 1 vatt_n lms_hold i_kn vdd}
-    {i_mw3 pl 1 0.35 1 dump i_holdb i_kp vdd} {i_mw4 pl 1 0.35 1 dump i_holdb i_kn vdd}
-    {i_mr2 pl 2 0.35 1 vatt_p i_resetb vatt_n vdd}
-    {i_ms1 pl 1 0.35 1 i_vpf lms_hold i_vpi vdd} {i_ms2 pl 1 0.35 1 i_vpf i_resetb i_vpi vdd}
-    {i_ms3 pl 1 0.35 1 vatt_p i_resetb dump vdd} {i_ms4 pl 1 0.35 1 vatt_n i_resetb dump vdd}
-}
 row int_resistors [concat [resistor i_rv2 400 vss i_vcp 16] [resistor i_rv1 100 i_vcp i_vpr 4] \
     [resistor i_rd1 600 vatt_cm dump 24]]
 mim i_cd1 15.6 i_vpf vss
