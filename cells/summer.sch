@@ -107,17 +107,17 @@ C {devices/lab_pin.sym} 260 630 0 0 {name=l58 lab=xa}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l59 lab=notch_off}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l60 lab=vss}
 T {notch off, all to the dummy} 220 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=M25 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=M25 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l61 lab=ib}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l62 lab=sa}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l63 lab=notch_off}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l64 lab=vdd}
-T {steered current with the notch on} 460 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M26 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l64 lab=ib}
+T {steered current with the notch on; wide, body on its source, so ib sits low and M23 stays saturated at slow_cold} 460 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M26 L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l65 lab=ib}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l66 lab=sd}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l67 lab=notch_on}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l68 lab=vdd}
+C {devices/lab_pin.sym} 740 600 0 0 {name=l68 lab=ib}
 C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 0 {name=l69 lab=notch_off}
 C {devices/lab_pin.sym} 980 630 0 0 {name=l70 lab=vss}
