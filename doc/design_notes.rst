@@ -269,3 +269,22 @@ H is now 0.87 to 0.91 at tt and slow_cold and 0.82 (code 0) to 0.87 at fast_hot,
 worst. The loads of slices that are off still keep a weak channel on ``bp``, which leaves that 5.7 %.
 Loads of W = 60 um, L = 2 um brought it to 3.2 % but left 15 mV of tail margin at slow_cold, so they
 were not kept.
+
+The comparator's node pairs are now wired as balanced couples on neighbouring tracks of equal length,
+which brought op and on to 47.9 and 47.7 fF, and the DAC's output cascodes sit beside the hold
+switches, which took 186 and 154 fF off the nets that hang on vatt while the loop runs. The extracted
+core then calibrates to code 32 with 0.017 mV2 left, and its loop gain is 71 % of the schematic's
+(``depth_small`` at tt, nominal sample, on the design of commit 41af5b8). Part of the gates'
+capacitance is fringe to the coupling capacitor's own other plate (about 46 fF each), which costs no
+gain. Putting the gates on the coupling MIMs' top plates would remove the bottom plate's parasitic
+from them, but it would load ``bp`` instead, which the centre margins cannot afford.
+
+Gain-control mirror out of saturation
+-------------------------------------
+
+With the notch on, the steering switch M25 passes the mirror M23's current to the band-pass sink as a
+source follower, so M23's drain sat a switch's source-gate voltage above that node. At slow_cold M23
+left saturation for vatt below -0.1 V, where the loop settles, and its current clipped at about
+425 uA against the 621 uA the mirror ratio asks for. M25 and M26 are now W = 32 um with their bodies on
+their sources, and M23 keeps 113 mV or more above saturation over vatt from -0.4 to +0.4 V at
+slow_cold.

@@ -163,3 +163,44 @@ the bench named, on the schematic, unless they say otherwise.
      - The depth benches start from an operating point with a 3 us start delay, the step is held to a
        sixteenth of the tone period only while the tone is on, and the receiver clock is a sine.
      - The CI run's own wall and simulation times, printed at its end; ``make step_check``
+
+Review of the changed design
+----------------------------
+
+The changes above (summer, integrator, slice loads and ``cmfb``, the logic's wait, the benches and
+the drawn core) were reviewed once more by a reviewer who had no part in them and read the
+specification, the locked limits and the design at commit 8d3f0da. The reviewer ran operating
+points, a DC sweep of vatt and an ``.ac`` run of the channel on the schematic, and read the
+``depth_small`` record of the extracted core. No transient bench was run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The extracted core calibrated to trim code 36 and left 113 mV2 of loop offset at tt, because
+       the comparator's internal nodes carried 76.6 and 68.6 fF of wiring. That leaves 4.3 dB for a
+       20 mV tone against the 12 dB row.
+     - serious
+     - The comparator's node pairs are wired as balanced couples, within 0.62 fF of each other. The
+       extracted core now calibrates to code 32 with 0.017 mV2 left (tt, nominal sample), and its
+       loop gain rose from 55 % to 71 % of the schematic's.
+     - ``depth_small`` on the extracted core, 12 samples at tt in CI, and at slow_cold and fast_hot
+       by ``make mismatch``
+   * - At slow_cold the summer's gain-control mirror (M23) left saturation for vatt below -0.1 V,
+       where the loop settles, so the band-pass gain range fell to 0.75 to 1.37 and the loop slowed.
+     - moderate
+     - The steering switches M25 and M26 are four times wider with their bodies on their sources, so
+       the mirror's output sits lower. M23 now has 113 mV or more above saturation over vatt from
+       -0.4 to +0.4 V at slow_cold (DC sweep of the summer in the channel), and the band-pass gm
+       spans 0.50 to 1.38 of its value at vatt = 0.
+     - ``depth_low`` and ``depth_top`` settling at slow_cold
+   * - The start-up bench held the gate voltages of vbn, isum and ilms to 2 %, which passes a current
+       15 to 19 % low at slow_cold.
+     - moderate
+     - The bench also holds the bias core's current, read as the voltage on its resistor, to 2 % of
+       the operating point, and every mirrored line follows that current.
+     - ``startup`` at every corner
