@@ -169,7 +169,7 @@ Review of the changed design
 
 The changes above (summer, integrator, slice loads and ``cmfb``, the logic's wait, the benches and
 the drawn core) were reviewed once more by a reviewer who had no part in them and read the
-specification, the locked limits and the design at commit 8d3f0da. The reviewer ran operating
+specification, the locked limits and the design as committed from 8d3f0da on. The reviewer ran operating
 points, a DC sweep of vatt and an ``.ac`` run of the channel on the schematic, and read the
 ``depth_small`` record of the extracted core. No transient bench was run for the review.
 
