@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pohtra import wave
+from pohtra import post, wave
 from pohtra.wave import MeasureError
 
 LOWEST = 1e6
@@ -103,17 +103,7 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, nargs="+", required=True)
     parser.add_argument("--tones", type=float, nargs="+", required=True, help="tone frequencies in MHz")
     arguments = parser.parse_args(argv)
-    try:
-        figures = measure(arguments.folder, arguments.codes, arguments.tones)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
-    except MeasureError as error:
-        print(f"pohtra.passband: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.emit("pohtra.passband", lambda: measure(arguments.folder, arguments.codes, arguments.tones))
 
 
 if __name__ == "__main__":

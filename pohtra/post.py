@@ -139,20 +139,25 @@ def parser():
     return main
 
 
-def main(argv=None):
-    arguments = parser().parse_args(argv)
+def emit(label, compute):
+    """Print the figures that compute returns as name = value lines, or the reason there are none."""
     try:
-        figures = arguments.run(arguments)
+        figures = compute()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is {value}")
     except MeasureError as error:
-        note(f"pohtra.post {arguments.kind}: {error}")
+        note(f"{label}: {error}")
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    return emit(f"pohtra.post {arguments.kind}", lambda: arguments.run(arguments))
 
 
 if __name__ == "__main__":
