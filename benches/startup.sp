@@ -9,6 +9,9 @@ vsup vdd 0 dc {vdd} pwl(0 {held*vdd} {10u-ramp} {held*vdd} 10u {vdd})
 * The core's zero-current state is an equilibrium that only the start-up device leaves. A supply ramp
 * kicks the core out of it through its capacitances, so it is also started from that state here.
 .ic v(xdut.xbias.pg)={held*vdd} v(xdut.xbias.na)=0
+
+* The operating point can also settle in that state (ff, -20 C, 1.98 V), so it starts near the biased one.
+.nodeset v(xdut.xbias.pg)={vdd-0.6} v(xdut.xbias.na)=0.5
 .include harness.inc
 vsrcp src_p 0 dc 0.9
 vsrcn src_n 0 dc 0.9

@@ -7,7 +7,7 @@ at the four crossings of the specification's ranges that those corners leave out
 (``benches/crossed.toml``). The table is from one run of that target on a clean clone of commit
 208a507, with the core drawn and extracted (capacitance only). It ran before the summer's steering
 switches were widened, the core's wiring was balanced and the common-mode sense pairs were narrowed,
-so only the stability figure at the fast, cold crossing was run again after that.
+so only the stability and start-up figures at the fast, cold crossing were run again after that.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ so only the stability figure at the fast, cold crossing was run again after that
      - 5.83
      - 3.20
      - 2.37
-     - failed: the operating point is the zero-current state
+     - failed: the operating point is the zero-current state (6.35 after the fix)
    * - ``centres``, lowest / highest centre, largest step (MHz)
      - no figure: ngspice had not finished after 30 minutes
      - 8.77 / 80.16, 2.345
@@ -50,9 +50,9 @@ What failed:
   there and 55.5 degrees or more at the locked corners, at the cost of ``bp`` sitting 97 mV below
   ``vcm`` at slow_cold (tail margin 24 mV on the units that take ``lp``).
 - At the same crossing the operating point of the start-up deck settled in the bias core's
-  zero-current state (vbn at 0.066 V), while every transient started. The bench then compares the
-  lines with a wrong target. The operating point needs the start-up device's help, or the reference
-  must come from a settled transient.
+  zero-current state (vbn at 0.066 V), while every transient started, so the bench compared the
+  lines with a wrong target. The deck now sets a ``.nodeset`` near the biased state, and a rerun of
+  ``startup`` alone at that crossing gives 6.35 us.
 - ``depth_low`` reached only 17.5 dB (ff, 85 C, 1.62 V) and 16.0 dB (ff, -20 C, 1.98 V), where the
   locked corners give 20 dB or more, and settled in 2.49 us at the fast, cold crossing.
 - At ss, 85 C, 1.62 V, RC low the ``depth_low`` record never shows notch_on high, so the calibration
@@ -60,4 +60,4 @@ What failed:
 - At ss, -20 C, 1.98 V, RC high the ``centres`` run did not finish within 30 minutes.
 
 These cases stand in ``signoff/pending`` as the project's own items, and none of them was run again
-after the design changes named above except the stability figure.
+after the design changes named above except the stability and start-up figures.
