@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from tran import SEARCH_CLOCKS, SHORT_START, BenchError, logic_copy, run  # noqa: E402
+from tran import SEARCH_CLOCKS, SHORT_START, BenchError, latch_nodeset, logic_copy, run  # noqa: E402
 
 CLOCK = 528e6 / 16
 TONE_HZ = 20e6
@@ -27,7 +27,7 @@ def head(title):
         if name not in os.environ:
             raise BenchError(f"{name} is not set: run this through signoff")
         lines.append(f'.include "{os.environ[name]}"')
-    return lines
+    return lines + latch_nodeset("xdut")
 
 
 def core():

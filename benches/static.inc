@@ -43,3 +43,20 @@ vreset int_reset vdd dc 0
 vhold lms_hold vdd dc 0
 vnotch notch_on 0 dc 0
 vclk cmp_clk 0 dc 0
+
+* The comparator's output latch is bistable while cmp_clk is low, which stalls the operating point of
+* the extracted core for minutes, so the latch and the precharged nodes get starting values. Both the schematic's and the extracted netlist's names are given,
+* and ngspice ignores the names that the netlist does not hold. The high level is a plain number,
+* because .nodeset cannot parse an expanded {vdd}.
+.nodeset v(xdut.xlms.xcmp.q)=0
+.nodeset v(xdut.xlms.xcmp.qb)=1.6
+.nodeset v(xdut.xlms.xcmp.qi)=1.6
+.nodeset v(xdut.xlms.xcmp.qbi)=0
+.nodeset v(xdut.xlms.xcmp.op)=1.6
+.nodeset v(xdut.xlms.xcmp.on)=1.6
+.nodeset v(xdut.xlms.xcmp_q)=0
+.nodeset v(xdut.xlms.xcmp_qb)=1.6
+.nodeset v(xdut.xlms.xcmp_qi)=1.6
+.nodeset v(xdut.xlms.xcmp_qbi)=0
+.nodeset v(xdut.xlms.xcmp_op)=1.6
+.nodeset v(xdut.xlms.xcmp_on)=1.6

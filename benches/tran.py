@@ -33,6 +33,17 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 
 
+def latch_nodeset(core):
+    """Starting values for the comparator's latch and precharged nodes; the latch is bistable while cmp_clk is low.
+
+    Without them the operating point of the extracted core stalls for minutes. Both the schematic's
+    and the extracted netlist's names are given, and ngspice ignores the names that are absent.
+    """
+    # a plain number, because ngspice's .nodeset cannot parse an expanded {vdd}
+    levels = {"q": "0", "qb": "1.6", "qi": "1.6", "qbi": "0", "op": "1.6", "on": "1.6"}
+    return [f".nodeset v({core}.xcmp{mark}{node})={level}" for mark in (".", "_") for node, level in levels.items()]
+
+
 def head(title):
     lines = [f"* {title}"]
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -41,7 +52,7 @@ def head(title):
         lines.append(f'.include "{os.environ[name]}"')
     lines += [f'.include "{ROOT}/spice/biquad.spice"', f'.include "{ROOT}/spice/pohtra.spice"',
               f'.include "{ROOT}/benches/harness.inc"']
-    return lines
+    return lines + latch_nodeset("xdut.xlms")
 
 
 def run(name, lines):
