@@ -78,6 +78,18 @@ def run_startup(arguments):
 
 def startup_record(arguments, path, start, worst, slowest):
     record = wave.read(path)
+    try:
+        return startup_lines(arguments, record, path, start, worst, slowest)
+    except startup.Unsettled as error:
+        # The bias did not settle within the record, so its settling time is longer than the record
+        # after start; that bound is printed, so the row fails with a figure.
+        note(f"{error}; not settled within the record")
+        origin = record.scale[0] if start is None else start
+        bound = record.scale[-1] - origin + float(np.diff(record.scale).max())
+        return (bound, f"{path.name}, not settled") if bound >= worst else (worst, slowest)
+
+
+def startup_lines(arguments, record, path, start, worst, slowest):
     for name, level in (pair.split("=", 1) if "=" in pair else (pair, None) for pair in arguments.low):
         if level is None:
             raise MeasureError(f"--low {name} needs a level, as NAME=VOLTS")

@@ -6,6 +6,10 @@ TAIL = 0.1
 BAND = 0.02
 
 
+class Unsettled(MeasureError):
+    """A record that was read in full but does not settle within it."""
+
+
 def average(time, signal):
     return float(np.sum((signal[1:] + signal[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0]))
 
@@ -35,8 +39,8 @@ def settling(time, signal, start=None, tail=TAIL, band=BAND, label="signal", fin
     t = time[select]
     outside = np.abs(signal[select] - final) > limit
     if np.any(outside & (t >= tail_start)):
-        raise MeasureError(f"{label}: still outside {band:.0%} of {final:.4g} in the last part of the record "
-                           f"(ends at {signal[-1]:.4g})")
+        raise Unsettled(f"{label}: still outside {band:.0%} of {final:.4g} in the last part of the record "
+                        f"(ends at {signal[-1]:.4g})")
     if not np.any(outside):
         return 0.0
 
@@ -55,5 +59,5 @@ def ends_low(time, signal, level, tail=TAIL, label="signal"):
         raise MeasureError(f"{label}: the last part of the record holds fewer than two samples")
     value = average(time[late], signal[late])
     if value >= level:
-        raise MeasureError(f"{label}: ends at {value:.4g}, not below {level:.4g}")
+        raise Unsettled(f"{label}: ends at {value:.4g}, not below {level:.4g}")
     return value

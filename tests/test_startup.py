@@ -96,10 +96,19 @@ def test_command_against_operating_point_prints_the_slowest(tmp_path, post, orde
     assert f"slowest: ramp.txt line{order.index(1.2e-6)}" in err
 
 
-def test_command_fails_when_the_startup_node_stays_high(tmp_path, post):
+def test_startup_node_that_stays_high_reads_longer_than_the_record(tmp_path, post):
     synthetic.write(tmp_path / "ramp.txt", {"time": TIME, "vbias": 1.0 + 0 * TIME, "su": 1.2 + 0 * TIME})
-    code, figures, _ = post("startup", tmp_path, "ramp.txt", "--column", "vbias", "--low", "su=0.18")
-    assert code != 0 and figures == {}
+    code, figures, err = post("startup", tmp_path, "ramp.txt", "--column", "vbias", "--low", "su=0.18",
+                              "--start", "5e-6")
+    assert code == 0
+    assert figures["settle_us"] > (TIME[-1] - 5e-6) * 1e6
+    assert "not settled" in err
+
+
+def test_core_stuck_low_reads_longer_than_the_record(tmp_path, post):
+    synthetic.write(tmp_path / "ramp.txt", {"time": TIME, "vbias": 0.25 + 0 * TIME, "vbias_op": 1.0 + 0 * TIME})
+    code, figures, _ = post("startup", tmp_path, "ramp.txt", "--column", "vbias:vbias_op")
+    assert code == 0 and figures["settle_us"] > TIME[-1] * 1e6
 
 
 def test_command_with_missing_reference_fails(tmp_path, post):
