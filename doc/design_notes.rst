@@ -128,12 +128,12 @@ after the ramp ends at tt, slow_cold and fast_hot (the slower of the two ramps).
 CI time
 -------
 
-The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec check. The transient
-benches of the full channel set that time, at 20 to 45 minutes each; the longest was ``depth_top`` at
-fast_hot, whose 87 MHz tone needs the finest step. This is over the 30 minutes aimed at and over 60.
-Ways to cut it that were not tried yet: fewer devices in the trim DAC with its unit currents kept, a
-cheaper slice load (no inverter in the always-on base slices), and an envelope taken over four
-periods so that the top-code bench can run with a coarser step.
+The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec check, and a later one
+56 minutes. The depth benches now start from an operating point with a 3 us start delay, the step is
+held only while the tone is on, the receiver clock is a sine, the core's calibration bench lets the
+error control pick its step, and the comparator's latch gets starting values. The CI run of commit
+b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8 cores. Its
+longest runs were ``depth_top`` (about 18 minutes at each corner) and ``notch`` (about 12).
 
 Code steps shrinking with the code
 ----------------------------------
@@ -288,3 +288,16 @@ left saturation for vatt below -0.1 V, where the loop settles, and its current c
 425 uA against the 621 uA the mirror ratio asks for. M25 and M26 are now W = 32 um with their bodies on
 their sources, and M23 keeps 113 mV or more above saturation over vatt from -0.4 to +0.4 V at
 slow_cold.
+
+Operating point of the extracted core
+-------------------------------------
+
+The first CI run with the drawn core spent about 20 minutes on each ``centres`` run, where the
+schematic took 2.5 minutes, and the run at tt did not finish within its 30 minutes. Every operating
+point failed gmin stepping and fell back to source stepping, because the comparator's output latch is
+bistable while cmp_clk is low and the extracted netlist gave the solver no way to choose. The benches
+now set ``.nodeset`` starting values on the latch and the comparator's precharged nodes, under both
+the schematic's and the extracted netlist's names (ngspice ignores a name that the netlist lacks).
+``centres`` at tt then took 4.4 minutes on the extracted core. The same run settled the start-up
+deck's operating point at slow_cold in the bias core's zero-current state, so that deck also starts
+its operating point near the biased state.

@@ -161,7 +161,8 @@ the bench named, on the schematic, unless they say otherwise.
    * - The whole CI run took 56 minutes on 8 cores, too long for a 2-core machine.
      - serious
      - The depth benches start from an operating point with a 3 us start delay, the step is held to a
-       sixteenth of the tone period only while the tone is on, and the receiver clock is a sine.
+       sixteenth of the tone period only while the tone is on, and the receiver clock is a sine. The
+       CI run of commit b515ae8 took 28.1 minutes and 181.4 minutes of tool processor time.
      - The CI run's own wall and simulation times, printed at its end; ``make step_check``
 
 Review of the changed design

@@ -25,30 +25,32 @@ The picture is written by `layout/lms_core_png.py` when `make layout` runs.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from the sign-off benches. The tt, slow_cold and fast_hot corners are those of the locked limits. Figures come from the CI run of commit 5b8b021 (`signoff run`, whole, in a clean clone). Where the measurement code of that commit stopped without a figure, the figure was read from the same run's record by the measurement code of the next commit, and is marked (r). The slow_cold record of `depth_low` and `depth_mid` was too short for that code, so those two figures come from `signoff sim` reruns of the next commit, marked (s), and so do the start-up figures, whose bench was rewritten after that run.
+Every figure below comes from one CI run of b515ae8 (`.ci/run`, whole, on a clean clone, on 8 cores). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 28.1 minutes and 181.4 minutes of tool processor time, and ended SIGNOFF FAIL for one reason: the planted start-up fault stopped the start-up measurement without a figure, which signoff does not count as a catch. The measurement now prints a settling time longer than its record where the bias never settles (30.02 us with that fault, at tt in a copy of the next commit), and the whole CI was not run again after that change.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 36.5 | 28.7 (r) | 33.7 (r) | met |
-| Lowest code centre | at most 12 MHz | 8.34 | 6.57 | 10.10 | met |
-| Highest code centre | at least 56 MHz | 70.80 | 56.02 | 87.15 | met, 0.03 % margin |
-| Largest gap between centres | at most 2.6 MHz | 2.08 | 1.64 | 2.599 | met, 0.05 % margin |
-| Depth at the lowest code centre, after calibration | at least 20 dB | 39.8 (r) | 33.5 (s) | 28.3 | met on the schematic |
-| Depth at the top code centre, after calibration | at least 20 dB | 36.0 | 27.7 (r) | 33.5 (r) | met on the schematic |
-| Depth midway between the two lowest centres | at least 13 dB | 16.3 (r) | 15.9 (s) | 18.6 | met |
-| Settling at the lowest code | at most 2 us | 0.31 (r) | not settled | 1.17 | open |
-| Settling at the top code | at most 2 us | 0.11 | not settled | not measured | open |
-| Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.21 | +0.44 | -1.96 | open |
-| Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.12 | +0.92 | -1.71 | met |
-| Supply current at the top code | at most 7 mA (tt) | 6.53 | | | met |
-| Least phase margin of the common-mode loops | at least 45 deg | 72.6 | 84.7 | 84.3 | met, biquad loops only |
-| Bias start-up after the supply ramp, slower of two ramps | at most 20 us | 0.088 (s) | 0.168 (s) | 0.057 (s) | met |
-| Loop offset before and after trim, 12 samples | stretch | -126 to +76 and -10.6 to +10.7 mV2 | | | printed |
-| Depth at code 15, typical | stretch, at least 30 dB | 36.5 | | | met |
-| Input noise, 1 to 80 MHz | stretch, at most 30 nV/rtHz | 445 | 234 | 516 | missed |
-| Logic bench failures, reset unknowns | 0 | 0 and 0 | | | met |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 25.5 | 23.9 | 27.0 |
+| Lowest code centre | at most 12 MHz | 8.17 | 6.55 | 10.02 |
+| Highest code centre | at least 56 MHz | 71.65 | 57.47 | 87.81 |
+| Largest gap between centres | at most 2.6 MHz | 2.055 | 1.646 | 2.523 |
+| Depth at the lowest code centre, extracted core | at least 20 dB | 30.8 | 28.4 | 33.0 |
+| Depth at the top code centre, extracted core | at least 20 dB | 21.61 | 19.97, missed | 22.99 |
+| Depth midway between the two lowest centres | at least 13 dB | 13.82 | 13.31 | 14.54 |
+| Settling at the lowest code | at most 2 us | 0.49 | 0.51 | 0.63 |
+| Settling at the top code | at most 2 us | 0.51 | 0.60 | 0.35 |
+| Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.10 | -0.12 | -0.14 |
+| Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.17 | +0.16 | +0.11 |
+| Supply current at the top code | at most 7 mA (tt) | 6.56 | | |
+| Bias start-up, slowest line, three starts | at most 20 us | 5.02 | 5.81 | 3.91 |
+| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 246 | 202 | 349 |
+| Least phase margin, every loop | at least 45 deg | 62.5 | 63.8 | 55.5 |
+| Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
 
-The 20 mV depth on mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow; none of these is built yet, and `signoff/pending` lists them with the rows above that are open. The spectrum below is the output of the tt notch record of that CI run, with the notch off and with the loop settled, drawn by `pohtra/spectrum.py` (the same plot that `make main` writes).
+The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the row that is missed and the project's own open items. Where the figures fall short of the margins the design aims at (25 dB of depth at every corner, 1 % on each centre row), the table shows it: the notch at slow_cold and the top code at every corner stay under 25 dB, and the centre margins are 2.6 % (top centre at slow_cold) and 2.9 % (largest gap at fast_hot). The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -24.5 to -2.0 mV2 after it. `make mismatch` gives the same figures at slow_cold and fast_hot (`doc/mismatch.rst`), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`).
+
+The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.6, 25.4 and 27.2 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
+
+The spectrum below is the output of the tt notch record of an earlier run, with the notch off and with the loop settled, drawn by `pohtra/spectrum.py` (the same plot that `make main` writes).
 
 ![Output spectrum at tt, code 15](doc/notch_spectrum_tt.png)
 
