@@ -65,37 +65,39 @@ def run_centres(arguments):
 
 
 def run_startup(arguments):
-    worst, slowest = 0.0, None
+    results = []
     for entry in arguments.files:
         # a record may name its own start time, as FILE@SECONDS
         name, _, own_start = entry.partition("@")
         start = float(own_start) if own_start else arguments.start
         for path in files_in(arguments.folder, [name]):
-            worst, slowest = startup_record(arguments, path, start, worst, slowest)
+            results.append(startup_record(arguments, path, start))
+    settle, slowest = max(results)
     note(f"slowest: {slowest}")
-    return {"settle_us": worst * 1e6}
+    return {"settle_us": settle * 1e6}
 
 
-def startup_record(arguments, path, start, worst, slowest):
+def startup_record(arguments, path, start):
+    """The slowest line of one record, as (settling time, label)."""
     record = wave.read(path)
     try:
-        return startup_lines(arguments, record, path, start, worst, slowest)
+        return startup_lines(arguments, record, path, start)
     except startup.Unsettled as error:
         # The bias did not settle within the record, so its settling time is longer than the record
         # after start; that bound is printed, so the row fails with a figure.
         note(f"{error}; not settled within the record")
         origin = record.scale[0] if start is None else start
-        bound = record.scale[-1] - origin + float(np.diff(record.scale).max())
-        return (bound, f"{path.name}, not settled") if bound >= worst else (worst, slowest)
+        return record.scale[-1] - origin + float(np.diff(record.scale).max()), f"{path.name}, not settled"
 
 
-def startup_lines(arguments, record, path, start, worst, slowest):
+def startup_lines(arguments, record, path, start):
     for name, level in (pair.split("=", 1) if "=" in pair else (pair, None) for pair in arguments.low):
         if level is None:
             raise MeasureError(f"--low {name} needs a level, as NAME=VOLTS")
         value = startup.ends_low(record.scale, record.real(name), float(level), arguments.tail,
                                  f"{path.name} {name}")
         note(f"{path.name} {name}: ends at {value:.4g}")
+    settled = []
     for pair in arguments.column:
         column, _, reference = pair.partition(":")
         label = f"{path.name} {column}"
@@ -106,9 +108,8 @@ def startup_lines(arguments, record, path, start, worst, slowest):
         settle = startup.settling(
             record.scale, record.real(column), start, arguments.tail, arguments.band, label, final)
         note(f"{label}: settled {settle * 1e6:.3f} us" + (f" to {final:.4g}" if reference else ""))
-        if settle >= worst:
-            worst, slowest = settle, label
-    return worst, slowest
+        settled.append((settle, label))
+    return max(settled)
 
 
 def parser():
