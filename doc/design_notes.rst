@@ -301,3 +301,13 @@ the schematic's and the extracted netlist's names (ngspice ignores a name that t
 ``centres`` at tt then took 4.4 minutes on the extracted core. The same run settled the start-up
 deck's operating point at slow_cold in the bias core's zero-current state, so that deck also starts
 its operating point near the biased state.
+
+Start-up fault without a figure
+-------------------------------
+
+In the CI run of commit b515ae8 the planted start-up fault left the start-up node high, and the
+measurement stopped with an error and printed no figure. Signoff counts only a row that goes from
+pass to fail as a catch, so the fault was reported as not caught. A line that never settles within
+its record now reads as the record's length after its start plus one step, which is a lower bound.
+With the fault the row reads 30.02 us against its 20 us limit (``signoff sim`` of ``startup`` at tt
+in a patched copy of commit feb7e1a).
