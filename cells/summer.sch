@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 980 170 0 0 {name=l21 lab=s2}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l23 lab=isum}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C11 model=cap_mim_m3_1 W=10.6 L=10.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C11 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l25 lab=s1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l26 lab=s2}
-T {zero on R3 tracks the R1 load pole at 264 MHz} 1180 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 200 0 0 {name=C12 model=cap_mim_m3_1 W=10.6 L=10.6 MF=1 spiceprefix=X}
+T {small zero on R3, so the vi path lags with the band-pass path} 1180 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 200 0 0 {name=C12 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 170 0 0 {name=l27 lab=s2}
 C {devices/lab_pin.sym} 1440 230 0 0 {name=l28 lab=s1}
 T {bottom plates one on each side} 1420 245 0 0 0.2 0.2 {}
