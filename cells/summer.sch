@@ -37,11 +37,11 @@ C {devices/lab_pin.sym} 260 170 0 0 {name=l10 lab=out_p}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l11 lab=s2}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=vi_n}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=2.26 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=2.12 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l14 lab=s2}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l15 lab=s1}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l16 lab=vss}
-T {same poly as R1, sets the vi gain near 1.1} 460 245 0 0 0.2 0.2 {}
+T {same poly as R1, centres the passband in its limits} 460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M3 L=0.5 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 0 {name=l17 lab=s1}
 C {devices/lab_pin.sym} 740 230 0 0 {name=l18 lab=vss}

@@ -4,10 +4,10 @@ Crossed corners
 The locked corners pair slow devices with cold, a low supply and high resistors and capacitors, and
 fast devices with hot, a high supply and low ones. ``make crossed`` runs each block's shortest bench
 at the four crossings of the specification's ranges that those corners leave out
-(``benches/crossed.toml``). The table is from one run of that target on a clean clone of commit
-208a507, with the core drawn and extracted (capacitance only). It ran before the summer's steering
-switches were widened, the core's wiring was balanced and the common-mode sense pairs were narrowed,
-so only the stability and start-up figures at the fast, cold crossing were run again after that.
+(``benches/crossed.toml``). The table is from one run of that target on commit abaa785, with the
+core drawn and extracted (capacitance only). The summer's degeneration resistor was shortened after
+that run, which raises the passband by about 0.24 dB, and only ``passband`` was run again for it,
+by ``signoff sim`` of that bench at the four crossings on commit COMMIT (last row).
 
 .. list-table::
    :header-rows: 1
@@ -21,43 +21,62 @@ so only the stability and start-up figures at the fast, cold crossing were run a
      - 5.83
      - 3.20
      - 2.37
-     - failed: the operating point is the zero-current state (6.35 after the fix)
+     - 6.35
    * - ``centres``, lowest / highest centre, largest step (MHz)
-     - no figure: ngspice had not finished after 30 minutes
-     - 8.77 / 80.16, 2.345
-     - 3.60 / 70.82, 2.551
-     - 7.53 / 66.14, 1.911
+     - 7.21 / 63.25, 1.815
+     - 9.00 / 79.74, 2.305
+     - no figure: code 0 has no phase crossing
+     - 7.55 / 66.22, 1.899
    * - ``stability``, least phase margin (deg)
-     - 49.0
-     - 48.1
-     - 54.9
-     - 41.5 (47.1 after the sense pairs were narrowed)
+     - 60.4
+     - 40.5, missed
+     - 107.1 (biquad not working)
+     - 47.1
    * - ``passband``, lowest / highest gain (dB)
-     - +0.19 / +0.48
-     - -0.50 / -0.24
-     - -0.60 / -0.30
-     - -0.57 / -0.18
+     - -0.27 / +0.48
+     - -0.65 / -0.23
+     - -0.57 / -0.17
+     - -1.00 / -0.19
    * - ``depth_low``, depth (dB) and settling (us)
-     - 28.9 and 0.68
-     - 17.5 and 0.70
-     - failed: notch_on never rose in the record
-     - 16.0 and 2.49
+     - 30.3 and 0.48
+     - 26.8 and 0.77
+     - no figure: no centre for code 0
+     - 29.7 and 2.05, missed
+   * - ``passband`` after the resistor change, lowest / highest gain (dB)
+     - -0.03 / +0.73
+     - -0.42 / +0.00
+     - -0.33 / +0.07
+     - -0.78 / +0.04
 
-What failed:
+What failed
+-----------
 
-- At the fast, cold crossing the ``bp`` common-mode loop had 41.5 degrees of phase margin at codes 0
-  and 31. The sense pairs of ``cmfb`` were narrowed from 2.4 to 1.6 um, which gives 47.1 degrees
-  there and 55.5 degrees or more at the locked corners, at the cost of ``bp`` sitting 97 mV below
-  ``vcm`` at slow_cold (tail margin 24 mV on the units that take ``lp``).
-- At the same crossing the operating point of the start-up deck settled in the bias core's
-  zero-current state (vbn at 0.066 V), while every transient started, so the bench compared the
-  lines with a wrong target. The deck now sets a ``.nodeset`` near the biased state, and a rerun of
-  ``startup`` alone at that crossing gives 6.35 us.
-- ``depth_low`` reached only 17.5 dB (ff, 85 C, 1.62 V) and 16.0 dB (ff, -20 C, 1.98 V), where the
-  locked corners give 20 dB or more, and settled in 2.49 us at the fast, cold crossing.
-- At ss, 85 C, 1.62 V, RC low the ``depth_low`` record never shows notch_on high, so the calibration
-  or the notch request did not complete within the run. The cause was not found.
-- At ss, -20 C, 1.98 V, RC high the ``centres`` run did not finish within 30 minutes.
+- At ss, 85 C, 1.62 V, RC low the biquad does not work. The constant-gm bias raises the current as
+  the mobility falls and the resistors run low, so each unit carries 30 uA (12 uA at slow_cold) with
+  0.56 V of overdrive on its 0.6/1 um input pair, and ``vcm`` sits at 1.418 V, 0.2 V under the
+  supply. The units' tails are in triode, ``bp`` stays 357 mV under ``vcm`` with its common-mode
+  loop at the end of its range, and the band-pass response has no phase crossing at codes 0 to 4
+  (at code 8 its phase crosses zero at 9.6 MHz while its peak sits at 26.7 MHz). ``centres`` and
+  ``depth_low`` stop without a figure. Mending this needs gm units and a bias replica of larger W/L,
+  so that the overdrive at 1.62 V and 85 C leaves room for the tail and the loads, and every code
+  centre would move with them. It is listed as ``crossed_hot_low_supply``.
+- At ff, 85 C, 1.62 V, RC low the ``lp`` common-mode loop has 40.5 degrees of phase margin at code
+  31, with a unity-gain frequency of 18 MHz. The units' tails are in triode there too (0.25 V
+  against 0.32 V of saturation voltage). Sense pairs of 2.4 um in the ``lp`` loop's ``cmfb`` alone
+  give 45.7 degrees there, but the same change takes the ``lp`` loop at code 31 from 55.5 to 50.1
+  degrees at fast_hot and from 63.3 to 55.8 at tt, so it was not made. Listed as
+  ``crossed_lp_loop_margin``.
+- At ff, -20 C, 1.98 V, RC high ``depth_low`` reaches 29.7 dB but settles in 2.05 us. The output
+  falls within 0.2 us of cal_done, then the in-phase part of the residual drifts from -0.023 to
+  -0.060 and back to +0.012 of the tone over 2.8 us, with vatt moving from -8 to +15 to -30 mV while
+  its common mode moves by 8 mV. The settling time counts from the depth at the end of the record,
+  so the drift decides it. The cause is not found. Listed as ``crossed_settling_low``.
 
-These cases stand in ``signoff/pending`` as the project's own items, and none of them was run again
-after the design changes named above except the stability and start-up figures.
+Earlier runs
+------------
+
+The first run of the target (commit 208a507) gave 17.5 and 16.0 dB for ``depth_low`` at the two
+fast crossings and 41.5 degrees for the ``bp`` loop at ff, -20 C, 1.98 V, RC high. The summer,
+the integrator's common-mode loop and ``cmfb`` were changed between the two runs (see the design
+notes), and no run separates their effects. In that run ``centres`` at ss, -20 C, 1.98 V, RC high did not finish
+within 30 minutes, before the comparator's latch had its starting values, and it now finishes.

@@ -311,3 +311,27 @@ pass to fail as a catch, so the fault was reported as not caught. A line that ne
 its record now reads as the record's length after its start plus one step, which is a lower bound.
 With the fault the row reads 30.02 us against its 20 us limit (``signoff sim`` of ``startup`` at tt
 in a patched copy of commit feb7e1a).
+
+Band-pass path lagging the vi path
+----------------------------------
+
+In the CI run of commit b515ae8 ``depth_top`` read 19.97 dB at slow_cold on the extracted core, where
+the lowest code gave 28.4 dB. The loop has one real weight, so it can only scale the band-pass copy,
+and any phase between the summer's two paths at the tone is left as a quadrature residual. An ``.ac``
+run of the channel at the top code with the summer's vi and band-pass inputs driven apart showed the
+band-pass path lagging the vi path by 3.3 degrees at the centre at every corner, a 25 dB null at
+best. The zero across the vi pair's degeneration (C11, C12) cancelled the output pole in the vi path
+only. The multiplier's band-pass port also lags its output port, by 29.5 degrees at 57.7 MHz against
+4.2 degrees at 6.6 MHz (multiplier alone, schematic, slow_cold). That angle turns part of the
+quadrature error into an in-phase weight error and scales the residual by its secant: the record
+held 0.065 of the tone in phase and 0.076 in quadrature.
+
+C11 and C12 are now 6 um square instead of 10.6 um, so the vi path keeps most of the output pole's
+lag. The two paths then differ by 0.9 to 1.2 degrees at the top code over the three corners, and
+``depth_top`` at slow_cold reads 25.15 dB (0.037 in phase, 0.041 in quadrature) on the extracted core
+with the design of commit abaa785. The cost is droop at 264 MHz: the passband's lowest gain went from
+-0.12 to -0.59 dB at slow_cold, and to -1.00 dB at ff, -20 C, 1.98 V, RC high (``passband`` on the
+same commit). A 5.3 um zero capacitor gave 0.7 to 1.0 degrees but would leave less passband margin.
+The degeneration resistor R3 was then shortened from 2.26 to 2.12 um, which raises the vi gain by
+about 0.24 dB and centres the passband in its limits: -0.36 to +0.41 dB over the three corners and
+-0.78 to +0.73 dB over the four crossed corners (``passband`` on commit COMMIT).
