@@ -7,7 +7,7 @@ at the four crossings of the specification's ranges that those corners leave out
 (``benches/crossed.toml``). The table is from one run of that target on commit abaa785, with the
 core drawn and extracted (capacitance only). The summer's degeneration resistor was shortened after
 that run, which raises the passband by about 0.24 dB, and only ``passband`` was run again for it,
-by ``signoff sim`` of that bench at the four crossings on commit COMMIT (last row).
+by ``signoff sim`` of that bench at the four crossings on commit 21a8046 (last row).
 
 .. list-table::
    :header-rows: 1

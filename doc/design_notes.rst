@@ -334,4 +334,4 @@ with the design of commit abaa785. The cost is droop at 264 MHz: the passband's 
 same commit). A 5.3 um zero capacitor gave 0.7 to 1.0 degrees but would leave less passband margin.
 The degeneration resistor R3 was then shortened from 2.26 to 2.12 um, which raises the vi gain by
 about 0.24 dB and centres the passband in its limits: -0.36 to +0.41 dB over the three corners and
--0.78 to +0.73 dB over the four crossed corners (``passband`` on commit COMMIT).
+-0.78 to +0.73 dB over the four crossed corners (``passband`` on commit 21a8046).
