@@ -132,8 +132,9 @@ The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec 
 56 minutes. The depth benches now start from an operating point with a 3 us start delay, the step is
 held only while the tone is on, the receiver clock is a sine, the core's calibration bench lets the
 error control pick its step, and the comparator's latch gets starting values. The CI run of commit
-b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8 cores. Its
-longest runs were ``depth_top`` (about 18 minutes at each corner) and ``notch`` (about 12).
+b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8 cores, and
+that of commit 65bd62c 27.4 and 184.3. The longest runs are ``depth_top`` (about 18 minutes at each
+corner) and ``notch`` (about 12).
 
 Code steps shrinking with the code
 ----------------------------------
@@ -323,8 +324,8 @@ band-pass path lagging the vi path by 3.3 degrees at the centre at every corner,
 best. The zero across the vi pair's degeneration (C11, C12) cancelled the output pole in the vi path
 only. The multiplier's band-pass port also lags its output port, by 29.5 degrees at 57.7 MHz against
 4.2 degrees at 6.6 MHz (multiplier alone, schematic, slow_cold). That angle turns part of the
-quadrature error into an in-phase weight error and scales the residual by its secant: the record
-held 0.065 of the tone in phase and 0.076 in quadrature.
+quadrature error into an in-phase weight error and scales the residual by its secant: a rerun of
+``depth_top`` at slow_cold on commit 1de7093 left 0.065 of the tone in phase and 0.076 in quadrature.
 
 C11 and C12 are now 6 um square instead of 10.6 um, so the vi path keeps most of the output pole's
 lag. The two paths then differ by 0.9 to 1.2 degrees at the top code over the three corners, and
@@ -334,4 +335,6 @@ with the design of commit abaa785. The cost is droop at 264 MHz: the passband's 
 same commit). A 5.3 um zero capacitor gave 0.7 to 1.0 degrees but would leave less passband margin.
 The degeneration resistor R3 was then shortened from 2.26 to 2.12 um, which raises the vi gain by
 about 0.24 dB and centres the passband in its limits: -0.36 to +0.41 dB over the three corners and
--0.78 to +0.73 dB over the four crossed corners (``passband`` on commit 21a8046).
+-0.78 to +0.73 dB over the four crossed corners (``passband`` on commit 21a8046). In the CI run of
+commit 65bd62c ``depth_top`` reads 28.0, 25.5 and 29.8 dB at tt, slow_cold and fast_hot, and the
+notch at code 15 reads 30.1, 27.7 and 32.1 dB.

@@ -25,30 +25,30 @@ The picture is written by `layout/lms_core_png.py` when `make layout` runs.
 
 ## Results
 
-Every figure below comes from one CI run of b515ae8 (`.ci/run`, whole, on a clean clone, on 8 cores). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 28.1 minutes and 181.4 minutes of tool processor time, and ended SIGNOFF FAIL for one reason: the planted start-up fault stopped the start-up measurement without a figure, which signoff does not count as a catch. The measurement now prints a settling time longer than its record where the bias never settles (30.02 us with that fault, at tt in a copy of the next commit), and the whole CI was not run again after that change.
+Every figure below comes from one CI run of 65bd62c (`.ci/run`, whole, on a clean clone, on 8 cores). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 27.4 minutes and 184.3 minutes of tool processor time, and ended SIGNOFF OPEN for both configurations: every row that failed is listed in `signoff/pending`, and the planted faults failed their rows.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 25.5 | 23.9 | 27.0 |
+| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.1 | 27.7 | 32.1 |
 | Lowest code centre | at most 12 MHz | 8.17 | 6.55 | 10.02 |
 | Highest code centre | at least 56 MHz | 71.65 | 57.47 | 87.81 |
 | Largest gap between centres | at most 2.6 MHz | 2.055 | 1.646 | 2.523 |
-| Depth at the lowest code centre, extracted core | at least 20 dB | 30.8 | 28.4 | 33.0 |
-| Depth at the top code centre, extracted core | at least 20 dB | 21.61 | 19.97, missed | 22.99 |
-| Depth midway between the two lowest centres | at least 13 dB | 13.82 | 13.31 | 14.54 |
-| Settling at the lowest code | at most 2 us | 0.49 | 0.51 | 0.63 |
-| Settling at the top code | at most 2 us | 0.51 | 0.60 | 0.35 |
-| Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.10 | -0.12 | -0.14 |
-| Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.17 | +0.16 | +0.11 |
+| Depth at the lowest code centre, extracted core | at least 20 dB | 32.3 | 29.5 | 34.7 |
+| Depth at the top code centre, extracted core | at least 20 dB | 28.0 | 25.5 | 29.8 |
+| Depth midway between the two lowest centres | at least 13 dB | 14.01 | 13.40 | 14.78 |
+| Settling at the lowest code | at most 2 us | 0.49 | 0.45 | 0.62 |
+| Settling at the top code | at most 2 us | 0.62 | 0.69 | 0.48 |
+| Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.16 | -0.36 | -0.07 |
+| Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.41 | +0.39 | +0.35 |
 | Supply current at the top code | at most 7 mA (tt) | 6.56 | | |
 | Bias start-up, slowest line, three starts | at most 20 us | 5.02 | 5.81 | 3.91 |
-| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 246 | 202 | 349 |
+| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 271 | 206 | 281 |
 | Least phase margin, every loop | at least 45 deg | 62.5 | 63.8 | 55.5 |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
 
-The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the row that is missed and the project's own open items. Where the figures fall short of the margins the design aims at (25 dB of depth at every corner, 1 % on each centre row), the table shows it: the notch at slow_cold and the top code at every corner stay under 25 dB, and the centre margins are 2.6 % (top centre at slow_cold) and 2.9 % (largest gap at fast_hot). The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -24.5 to -2.0 mV2 after it. `make mismatch` gives the same figures at slow_cold and fast_hot (`doc/mismatch.rst`), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`).
+The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the project's own open items. The margins the design aims at (25 dB of depth at every corner, 1 % on each centre row, 0.3 dB on the passband) are reached: the least are 25.5 dB (top code at slow_cold), 2.6 % (top centre at slow_cold), 3.0 % (largest gap at fast_hot) and 0.59 dB (highest passband gain at tt). The stretch depth of 30 dB at typical is met at 30.1 dB. The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -24.5 to -2.0 mV2 after it. `make mismatch` gives the same figures at slow_cold and fast_hot (`doc/mismatch.rst`), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where three cases fail and are listed.
 
-The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.6, 25.4 and 27.2 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
+The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
 The spectrum below is the output of the tt notch record of an earlier run, with the notch off and with the loop settled, drawn by `pohtra/spectrum.py` (the same plot that `make main` writes).
 
