@@ -133,8 +133,8 @@ The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec 
 held only while the tone is on, the receiver clock is a sine, the core's calibration bench lets the
 error control pick its step, and the comparator's latch gets starting values. The CI run of commit
 b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8 cores, and
-that of commit 65bd62c 27.4 and 184.3. The longest runs are ``depth_top`` (about 18 minutes at each
-corner) and ``notch`` (about 12).
+that of commit 65bd62c 27.4 and 184.3. In that run the longest benches were ``depth_top`` (14 to 20
+minutes at each corner) and ``notch`` (13 to 18), read from the times of their run folders' files.
 
 Code steps shrinking with the code
 ----------------------------------
