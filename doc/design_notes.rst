@@ -338,3 +338,26 @@ about 0.24 dB and centres the passband in its limits: -0.36 to +0.41 dB over the
 -0.78 to +0.73 dB over the four crossed corners (``passband`` on commit 21a8046). In the CI run of
 commit 65bd62c ``depth_top`` reads 28.0, 25.5 and 29.8 dB at tt, slow_cold and fast_hot, and the
 notch at code 15 reads 30.1, 27.7 and 32.1 dB.
+
+Hold edges on the DAC's reference
+---------------------------------
+
+At ff, -20 C, 1.98 V, RC high ``depth_low`` on the extracted core reached its depth within 0.2 us of
+cal_done and then drifted for 3 us, so it settled in 2.05 us, where the schematic core settled in
+0.16 us at the same crossing. The DAC's reference iref, a node of several pF fed by a few uA, rose
+8 mV when lms_hold rose and fell 6 mV when it fell, then crept back over 3 us, and the trim current
+and the loop's weight followed it. The extraction held 42.6 fF from lms_hold to iref, whose links
+below the stacks ran on neighbouring rows, and 20 fF from lms_hold to the DAC's cascode bias. The
+links now run in a set order with a supply link between the hold lines and the slow bias lines, and
+iref and the DAC's two cascode biases are quiet nets with an empty track either side. The largest
+coupling from lms_hold to any signal or bias net is now 8.4 fF (to the multiplier's cascode gate,
+which is common mode), iref holds within 0.2 mV through the run, and ``depth_low`` at that crossing
+reads 29.66 dB and settles in 1.94 us (``signoff sim`` on the design of this change).
+
+A smaller drift remains, and it is why the settling time at that crossing still sits near its 2 us
+limit. While lms_hold is high the integrator's integral node vpf is cut from vpi, and vpi slews
+(38 mV in 0.2 us before the loop starts). When the hold falls, vpi's wiring capacitance shares its
+charge with vpf and kicks it by 5.5 mV, the common-mode loop moves vatt's common mode by about 6 mV
+while it recovers, and the trim current, which sits on one side only, turns that into a differential
+offset that the loop follows for about 2 us. Stopping the integral path's current while the loop is
+held, instead of cutting vpi from vpf, would remove the kick. It is not done yet.

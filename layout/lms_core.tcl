@@ -7,11 +7,16 @@ set rows [dict create]
 set stack_rows [dict create]
 set mims [dict create]
 set stack analog
-# high-impedance nets, with trunks nearest the rows and an empty track either side
-set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n}
+# high-impedance and slow bias nets, with trunks nearest the rows and an empty track either side
+set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n iref dac_vdv dac_vcd}
 
 # comparator nets that must see equal wiring, each couple on neighbouring tracks and trunks
 set balanced {{cmp_op cmp_on} {cmp_sp cmp_sn} {cmp_q cmp_qb} {cmp_xp cmp_xn}}
+
+# links below the stacks in this order, then the rest. The DAC's reference and cascode bias are
+# slow nodes (several pF on a few uA), so a supply link stands between them and the hold lines,
+# whose edges otherwise kicked the trim current for microseconds.
+set link_order {lms_hold dac_holdb vdd iref dac_vcd vss}
 
 # ports in the schematic's order
 set ports {vdd vss ibias bp_p bp_n out_p out_n vatt_p vatt_n vatt_cm
@@ -605,8 +610,11 @@ proc build {} {
         foreach net [stack_nets $stack] {dict incr count $net}
     }
     set shared {}
+    foreach net $::link_order {
+        if {[dict exists $count $net] && [dict get $count $net] > 1} {lappend shared $net}
+    }
     dict for {net n} $count {
-        if {$n > 1} {lappend shared $net}
+        if {$n > 1 && $net ni $shared} {lappend shared $net}
     }
 
     set x 0.0
