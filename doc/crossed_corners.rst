@@ -5,9 +5,10 @@ The locked corners pair slow devices with cold, a low supply and high resistors 
 fast devices with hot, a high supply and low ones. ``make crossed`` runs each block's shortest bench
 at the four crossings of the specification's ranges that those corners leave out
 (``benches/crossed.toml``). The table is from one run of that target on commit abaa785, with the
-core drawn and extracted (capacitance only). The summer's degeneration resistor was shortened after
-that run, which raises the passband by about 0.24 dB, and only ``passband`` was run again for it,
-by ``signoff sim`` of that bench at the four crossings on commit 21a8046 (last row).
+core drawn and extracted (capacitance only). Two changes came after it: the summer's degeneration
+resistor, for which only ``passband`` was run again (last row, ``signoff sim`` on commit 21a8046,
+about 0.24 dB higher), and the core's wiring, for which only ``depth_low`` at the fast, cold crossing
+was run again.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,7 @@ by ``signoff sim`` of that bench at the four crossings on commit 21a8046 (last r
      - 30.3 and 0.48
      - 26.8 and 0.77
      - no figure: no centre for code 0
-     - 29.7 and 2.05, missed
+     - 29.7 and 2.05, missed (29.66 and 1.94 after the layout change)
    * - ``passband`` after the resistor change, lowest / highest gain (dB)
      - -0.03 / +0.73
      - -0.42 / +0.00
@@ -66,11 +67,13 @@ What failed
   give 45.7 degrees there, but the same change takes the ``lp`` loop at code 31 from 55.5 to 50.1
   degrees at fast_hot and from 63.3 to 55.8 at tt, so it was not made. Listed as
   ``crossed_lp_loop_margin``.
-- At ff, -20 C, 1.98 V, RC high ``depth_low`` reaches 29.7 dB but settles in 2.05 us. The output
-  falls within 0.2 us of cal_done, then the in-phase part of the residual drifts from -0.023 to
-  -0.060 and back to +0.012 of the tone over 2.8 us, with vatt moving from -8 to +15 to -30 mV while
-  its common mode moves by 8 mV. The settling time counts from the depth at the end of the record,
-  so the drift decides it. The cause is not found. Listed as ``crossed_settling_low``.
+- At ff, -20 C, 1.98 V, RC high ``depth_low`` reached 29.7 dB but settled in 2.05 us. The output
+  fell within 0.2 us of cal_done, then the in-phase part of the residual drifted from -0.023 to
+  -0.060 and back to +0.012 of the tone over 2.8 us. The schematic core settles in 0.16 us there, and
+  the cause was lms_hold's edges coupling into the DAC's reference in the drawn core (design notes,
+  "Hold edges on the DAC's reference"). With the links and tracks rearranged, ``depth_low`` there
+  reads 29.66 dB and settles in 1.94 us (``signoff sim`` on commit 624e741), inside the 2 us limit
+  but near it: a smaller drift from the integrator's integral node remains and is not mended.
 
 Earlier runs
 ------------

@@ -352,11 +352,11 @@ links now run in a set order with a supply link between the hold lines and the s
 iref and the DAC's two cascode biases are quiet nets with an empty track either side. The largest
 coupling from lms_hold to any signal or bias net is now 8.4 fF (to the multiplier's cascode gate,
 which is common mode), iref holds within 0.2 mV through the run, and ``depth_low`` at that crossing
-reads 29.66 dB and settles in 1.94 us (``signoff sim`` on the design of this change).
+reads 29.66 dB and settles in 1.94 us (``signoff sim`` on commit 624e741).
 
 A smaller drift remains, and it is why the settling time at that crossing still sits near its 2 us
 limit. While lms_hold is high the integrator's integral node vpf is cut from vpi, and vpi slews
-(38 mV in 0.2 us before the loop starts). When the hold falls, vpi's wiring capacitance shares its
+(38 mV in the 0.4 us before the loop starts). When the hold falls, vpi's wiring capacitance shares its
 charge with vpf and kicks it by 5.5 mV, the common-mode loop moves vatt's common mode by about 6 mV
 while it recovers, and the trim current, which sits on one side only, turns that into a differential
 offset that the loop follows for about 2 us. Stopping the integral path's current while the loop is
