@@ -81,28 +81,34 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a box of half width hw and half height hh about x, y
+proc centred {layer x y hw {hh {}}} {
+    if {$hh eq {}} {set hh $hw}
+    paint_box $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
 # via1 with its metal stretched along a vertical wire
 proc via1 {x y} {
     set x [on_grid $x]
     set y [on_grid $y]
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    centred via1 $x $y 0.13
+    centred metal1 $x $y 0.13 0.16
+    centred metal2 $x $y 0.13 0.16
 }
 
 proc stack12 {x y} {
     set x [on_grid $x]
     set y [on_grid $y]
-    paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    centred metal2 $x $y 0.2
+    centred via1 $x $y 0.13
+    centred via2 $x $y 0.14
 }
 
 proc via3 {x y} {
     set x [on_grid $x]
     set y [on_grid $y]
-    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    paint_box metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    centred via3 $x $y 0.16
+    centred metal4 $x $y 0.25
 }
 
 # half width and half height of a device to its guard ring, as the kit's generator draws it.
