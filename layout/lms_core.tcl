@@ -7,8 +7,8 @@ set rows [dict create]
 set stack_rows [dict create]
 set mims [dict create]
 set stack analog
-# high-impedance and slow bias nets, with trunks nearest the rows and an empty track either side
-set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n iref dac_vdv dac_vcd}
+# high-impedance nets, with trunks nearest the rows and an empty track either side
+set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n}
 
 # comparator nets that must see equal wiring, each couple on neighbouring tracks and trunks
 set balanced {{cmp_op cmp_on} {cmp_sp cmp_sn} {cmp_q cmp_qb} {cmp_xp cmp_xn}}
