@@ -42,7 +42,7 @@ was run again.
      - 30.3 and 0.48
      - 26.8 and 0.77
      - no figure: no centre for code 0
-     - 29.7 and 2.05, missed (29.66 and 1.94 after the layout change)
+     - 29.7 and 2.05, missed (30.21 and 1.81 after the wiring change)
    * - ``passband`` after the resistor change, lowest / highest gain (dB)
      - -0.03 / +0.73
      - -0.42 / +0.00
@@ -71,9 +71,9 @@ What failed
   fell within 0.2 us of cal_done, then the in-phase part of the residual drifted from -0.023 to
   -0.060 and back to +0.012 of the tone over 2.8 us. The schematic core settles in 0.16 us there, and
   the cause was lms_hold's edges coupling into the DAC's reference in the drawn core (design notes,
-  "Hold edges on the DAC's reference"). With the links and tracks rearranged, ``depth_low`` there
-  reads 29.66 dB and settles in 1.94 us (``signoff sim`` on commit 624e741), inside the 2 us limit
-  but near it: a smaller drift from the integrator's integral node remains and is not mended.
+  "Hold edges on the DAC's reference"). With the links below the stacks reordered, ``depth_low``
+  there reads 30.21 dB and settles in 1.81 us (``signoff sim`` on commit 50adca2), inside the 2 us
+  limit but near it: a smaller drift from the integrator's integral node remains and is not mended.
 
 Earlier runs
 ------------

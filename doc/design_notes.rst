@@ -347,16 +347,23 @@ cal_done and then drifted for 3 us, so it settled in 2.05 us, where the schemati
 0.16 us at the same crossing. The DAC's reference iref, a node of several pF fed by a few uA, rose
 8 mV when lms_hold rose and fell 6 mV when it fell, then crept back over 3 us, and the trim current
 and the loop's weight followed it. The extraction held 42.6 fF from lms_hold to iref, whose links
-below the stacks ran on neighbouring rows, and 20 fF from lms_hold to the DAC's cascode bias. The
-links now run in a set order with a supply link between the hold lines and the slow bias lines, and
-iref and the DAC's two cascode biases are quiet nets with an empty track either side. The largest
-coupling from lms_hold to any signal or bias net is now 8.4 fF (to the multiplier's cascode gate,
-which is common mode), iref holds within 0.2 mV through the run, and ``depth_low`` at that crossing
-reads 29.66 dB and settles in 1.94 us (``signoff sim`` on commit 624e741).
+below the stacks ran on neighbouring rows, and 20 fF from lms_hold to the DAC's cascode bias.
+
+The links now run in a set order with a supply link between the hold lines and the slow bias lines,
+which halves the coupling from lms_hold to iref (23 fF). Making iref and the DAC's cascode biases
+quiet nets as well (commit 624e741) took every coupling from lms_hold under 9 fF, held iref within
+0.2 mV and gave 1.94 us at that crossing. But in a CI run of that commit, stopped unfinished, the
+start-up bench ran for more than ten minutes at tt and fast_hot, where it takes under two, and with
+iref alone made quiet (in a copy) the start-up deck's operating point at tt landed in the bias core's
+zero-current state (vbn at 0.075 V), so the row read 30.02 us against a transient that started
+normally. Why the solver went there was not looked into, and the quiet nets were taken back. With
+the link order alone ``depth_low`` at that crossing reads 30.21 dB and settles in 1.81 us
+(``signoff sim`` on commit 50adca2).
 
 A smaller drift remains, and it is why the settling time at that crossing still sits near its 2 us
-limit. While lms_hold is high the integrator's integral node vpf is cut from vpi, and vpi slews
-(38 mV in the 0.4 us before the loop starts). When the hold falls, vpi's wiring capacitance shares its
+limit (figures from the run with the quiet nets, commit 624e741). While lms_hold is high the
+integrator's integral node vpf is cut from vpi, and vpi slews (38 mV in the 0.4 us before the loop
+starts). When the hold falls, vpi's wiring capacitance shares its
 charge with vpf and kicks it by 5.5 mV, the common-mode loop moves vatt's common mode by about 6 mV
 while it recovers, and the trim current, which sits on one side only, turns that into a differential
 offset that the loop follows for about 2 us. Switching the integral path's currents off during the
