@@ -25,28 +25,28 @@ The picture is written by `layout/lms_core_png.py` when `make layout` runs.
 
 ## Results
 
-Every figure below comes from one CI run of 65bd62c (`.ci/run`, whole, on a clean clone, on 8 cores). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 27.4 minutes and 184.3 minutes of tool processor time, and ended SIGNOFF OPEN for both configurations: every row that failed is listed in `signoff/pending`, and the planted faults failed their rows.
+Every figure below comes from one CI run of 8ff9a0f (`.ci/run`, whole, on a clean clone, on 8 cores). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 33.5 minutes and 225.6 minutes of tool processor time, and ended SIGNOFF OPEN for both configurations: every row that failed is listed in `signoff/pending`, and the planted faults failed their rows. That is over the 30 minutes and 200 processor-minutes the CI aims at. A run of 65bd62c, before the core's wiring change, took 27.4 and 184.3 with the same verdicts, and in the later runs every bench took 10 to 25 % longer; whether the new extraction or the machine's load caused that was not separated.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.1 | 27.7 | 32.1 |
+| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.0 | 28.2 | 32.0 |
 | Lowest code centre | at most 12 MHz | 8.17 | 6.55 | 10.02 |
 | Highest code centre | at least 56 MHz | 71.65 | 57.47 | 87.81 |
 | Largest gap between centres | at most 2.6 MHz | 2.055 | 1.646 | 2.523 |
-| Depth at the lowest code centre, extracted core | at least 20 dB | 32.3 | 29.5 | 34.7 |
-| Depth at the top code centre, extracted core | at least 20 dB | 28.0 | 25.5 | 29.8 |
-| Depth midway between the two lowest centres | at least 13 dB | 14.01 | 13.40 | 14.78 |
-| Settling at the lowest code | at most 2 us | 0.49 | 0.45 | 0.62 |
-| Settling at the top code | at most 2 us | 0.62 | 0.69 | 0.48 |
+| Depth at the lowest code centre, extracted core | at least 20 dB | 31.9 | 29.9 | 34.6 |
+| Depth at the top code centre, extracted core | at least 20 dB | 27.9 | 26.2 | 29.8 |
+| Depth midway between the two lowest centres | at least 13 dB | 13.89 | 13.51 | 14.71 |
+| Settling at the lowest code | at most 2 us | 0.43 | 0.41 | 0.53 |
+| Settling at the top code | at most 2 us | 0.55 | 0.60 | 0.41 |
 | Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.16 | -0.36 | -0.07 |
 | Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.41 | +0.39 | +0.35 |
 | Supply current at the top code | at most 7 mA (tt) | 6.56 | | |
-| Bias start-up, slowest line, three starts | at most 20 us | 5.02 | 5.81 | 3.91 |
+| Bias start-up, slowest line, three starts | at most 20 us | 5.02 | 5.81 | 3.90 |
 | Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 271 | 206 | 281 |
 | Least phase margin, every loop | at least 45 deg | 62.5 | 63.8 | 55.5 |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
 
-The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the project's own open items. The margins the design aims at (25 dB of depth at every corner, 1 % on each centre row, 0.3 dB on the passband) are reached: the least are 25.5 dB (top code at slow_cold), 2.6 % (top centre at slow_cold), 3.0 % (largest gap at fast_hot) and 0.59 dB (highest passband gain at tt). The stretch depth of 30 dB at typical is met at 30.1 dB. The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -24.5 to -2.0 mV2 after it. `make mismatch` gives the same figures at slow_cold and fast_hot (`doc/mismatch.rst`), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where three cases fail and are listed.
+The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the project's own open items. The margins the design aims at (25 dB of depth at every corner, 1 % on each centre row, 0.3 dB on the passband) are reached: the least are 26.2 dB (top code at slow_cold), 2.6 % (top centre at slow_cold), 3.0 % (largest gap at fast_hot) and 0.59 dB (highest passband gain at tt). The stretch depth of 30 dB at typical is missed by 0.01 dB (29.99). The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -7.5 to +9.6 mV2 after it. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier wiring of the core), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed.
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
