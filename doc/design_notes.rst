@@ -128,15 +128,18 @@ after the ramp ends at tt, slow_cold and fast_hot (the slower of the two ramps).
 CI time
 -------
 
-The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec check, and a later one
-56 minutes. The depth benches now start from an operating point with a 3 us start delay, the step is
-held only while the tone is on, the receiver clock is a sine, the core's calibration bench lets the
-error control pick its step, and the comparator's latch gets starting values. The CI run of commit
-b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8 cores, and
-that of commit 65bd62c 27.4 and 184.3. In that run the longest benches were ``depth_top`` (14 to 20
-minutes at each corner) and ``notch`` (13 to 18), read from the times of their run folders' files. A
-run of commit 50adca2 with one other simulation beside it took 32.8 and 220.1, every bench 15 to
-25 % slower, and the next run, of commit 8ff9a0f with nothing beside it, took 33.5 and 225.6, over the 30 and 200 aimed at. Its benches were 10 to 25 % slower than those of 65bd62c as well, the passband and stability benches included, and whether the core's new wiring or the machine's load caused that was not separated.
+The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec check, and a later
+one 56 minutes. The depth benches now start from an operating point with a 3 us start delay, the
+step is held only while the tone is on, the receiver clock is a sine, the core's calibration bench
+lets the error control pick its step, and the comparator's latch gets starting values. The CI run of
+commit b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8
+cores, and that of commit 65bd62c 27.4 and 184.3. In that run the longest benches were ``depth_top``
+(14 to 20 minutes at each corner) and ``notch`` (13 to 18), read from the times of their run
+folders' files. A run of commit 50adca2 with one other simulation beside it took 32.8 and 220.1,
+every bench 15 to 25 % slower, and the next run, of commit 8ff9a0f with nothing beside it, took 33.5
+and 225.6, over the 30 and 200 aimed at. Its benches were 10 to 25 % slower than those of 65bd62c as
+well, the passband and stability benches included, and whether the core's new wiring or the
+machine's load caused that was not separated.
 
 Code steps shrinking with the code
 ----------------------------------

@@ -163,7 +163,9 @@ the bench named, on the schematic, unless they say otherwise.
      - serious
      - The depth benches start from an operating point with a 3 us start delay, the step is held to a
        sixteenth of the tone period only while the tone is on, and the receiver clock is a sine. The
-       CI run of commit 8ff9a0f took 33.5 minutes and 225.6 minutes of tool processor time.
+       CI run of commit 65bd62c took 27.4 minutes and 184.3 minutes of tool
+       processor time, and that of 8ff9a0f, after the core's wiring change, 33.5 and 225.6, over the
+       target, with the cause not separated.
      - The CI run's own wall and simulation times, printed at its end; ``make step_check``
 
 Review of the changed design
