@@ -138,10 +138,11 @@ cores, and that of commit 65bd62c 27.4 and 184.3. In that run the longest benche
 folders' files. A run of commit 50adca2 with one other simulation beside it took 32.8 and 220.1,
 every bench 15 to 25 % slower, and the next run, of commit 8ff9a0f with nothing beside it, took 33.5
 and 225.6, over the 30 and 200 aimed at. Its benches were 10 to 25 % slower than those of 65bd62c as
-well, the passband and stability benches included, and the cause was not fully separated. The
-stability bench simulates schematics only, so the wiring change cannot reach it, yet it took 38 s at
-tt in the first run and 48 s in the second, and run side by side afterwards it took 34 s of
-processor time on 65bd62c and 30 s on the later design, which points at the machine's load.
+well, the passband and stability benches included. The stability bench simulates schematics only,
+so the wiring change cannot reach it, yet it took 38 s at tt in the first run and 48 s in the second.
+The same design (commit d11e038, which changes only documents after 8ff9a0f) was run again on a
+clean clone with no other simulation running and took 26.4 minutes and 177.8 minutes, with the same
+figures, so the wiring change does not account for the longer run.
 
 Code steps shrinking with the code
 ----------------------------------

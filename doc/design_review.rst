@@ -131,7 +131,7 @@ the bench named, on the schematic, unless they say otherwise.
        its gain is a resistor ratio whose 1/gm share follows the sheet resistance. A small zero across
        the degeneration leaves the vi path with nearly the band-pass path's lag, so the top code's
        null is not lost to phase (design notes). Passband -0.36 to +0.41 dB at the three corners, .ac
-       and 100 mV tones alike (CI run of 8ff9a0f).
+       and 100 mV tones alike (CI run of d11e038).
      - ``passband`` (.ac and tones at 1, 10, 50, 150 and 264 MHz) at every corner and at the crossed
        corners
    * - At slow_cold the integrator's common-mode loop held vatt's common mode 220 mV below its
@@ -163,9 +163,8 @@ the bench named, on the schematic, unless they say otherwise.
      - serious
      - The depth benches start from an operating point with a 3 us start delay, the step is held to a
        sixteenth of the tone period only while the tone is on, and the receiver clock is a sine. The
-       CI run of commit 65bd62c took 27.4 minutes and 184.3 minutes of tool
-       processor time, and that of 8ff9a0f, after the core's wiring change, 33.5 and 225.6, over the
-       target, with the cause not separated.
+       CI run of commit d11e038 took 26.4 minutes and 177.8 minutes of tool processor time on a
+       clean clone (an earlier run of the same design took 33.5 and 225.6).
      - The CI run's own wall and simulation times, printed at its end; ``make step_check``
 
 Review of the changed design

@@ -25,7 +25,7 @@ The picture is written by `layout/lms_core_png.py` when `make layout` runs.
 
 ## Results
 
-Every figure below comes from one CI run of 8ff9a0f (`.ci/run`, whole, on a clean clone, on 8 cores). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 33.5 minutes and 225.6 minutes of tool processor time, and ended SIGNOFF OPEN for both configurations: every row that failed is listed in `signoff/pending`, and the planted faults failed their rows. That is over the 30 minutes and 200 processor-minutes the CI aims at. A run of 65bd62c, before the core's wiring change, took 27.4 and 184.3 with the same verdicts, and in the later runs every bench took 10 to 25 % longer; the stability bench, which simulates schematics only and so cannot see the wiring change, was among them, which points at the machine's load, but the cause was not fully separated (`doc/design_notes.rst`, CI time).
+Every figure below comes from one CI run of d11e038 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 26.4 minutes and 177.8 minutes of tool processor time, and ended SIGNOFF OPEN for both configurations: every row that failed is listed in `signoff/pending`, and the planted faults failed their rows. The design is that of 8ff9a0f, whose run gave the same figures but took 33.5 and 225.6 minutes (`doc/design_notes.rst`, CI time).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
