@@ -371,9 +371,8 @@ the link order alone ``depth_low`` at that crossing reads 30.21 dB and settles i
 A smaller drift remains, and it is why the settling time at that crossing still sits near its 2 us
 limit (figures from the run with the quiet nets, commit 624e741). While lms_hold is high the
 integrator's integral node vpf is cut from vpi, and vpi slews (38 mV in the 0.4 us before the loop
-starts). When the hold falls, vpi's wiring capacitance shares its
-charge with vpf and kicks it by 5.5 mV, the common-mode loop moves vatt's common mode by about 6 mV
-while it recovers, and the trim current, which sits on one side only, turns that into a differential
+starts). When the hold falls, vpi's wiring capacitance shares its charge with vpf and kicks it by
+5.5 mV, the common-mode loop moves vatt's common mode by about 6 mV while it recovers, and the trim current, which sits on one side only, turns that into a differential
 offset that the loop follows for about 2 us. Switching the integral path's currents off during the
 hold would not help, because their drains would then float to the rails and share the same charge at
 release. Holding vpi at vpf's voltage through the hold, with a follower of vpf that takes the

@@ -46,11 +46,11 @@ Every figure below comes from one CI run of d11e038 (`.ci/run`, whole, on a clea
 | Least phase margin, every loop | at least 45 deg | 62.5 | 63.8 | 55.5 |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
 
-The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the project's own open items. The margins the design aims at (25 dB of depth at every corner, 1 % on each centre row, 0.3 dB on the passband) are reached: the least are 26.2 dB (top code at slow_cold), 2.6 % (top centre at slow_cold), 3.0 % (largest gap at fast_hot) and 0.59 dB (highest passband gain at tt). The stretch depth of 30 dB at typical is missed by 0.01 dB (29.99). The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -7.5 to +9.6 mV2 after it. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier wiring of the core), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed.
+The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the project's own open items. The margins the design aims at (25 dB of depth at every corner, 1 % on each centre row, 0.3 dB on the passband) are reached: the least are 26.2 dB (top code at slow_cold), 2.6 % (top centre at slow_cold), 3.0 % (largest gap at fast_hot) and 0.59 dB (highest passband gain at tt). The stretch depth of 30 dB at typical is missed by 0.01 dB (29.99). The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -7.5 to +9.6 mV2 after it. `make mismatch` gives the spread at slow_cold and fast_hot on the same design (`doc/mismatch.rst`), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed.
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
-The spectrum below is the output of the tt notch record of an earlier run, with the notch off and with the loop settled, drawn by `pohtra/spectrum.py` (the same plot that `make main` writes).
+The spectrum below is the output of the tt `notch` record of the same CI run (schematic blocks, extracted core), with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `python3 -m pohtra.post depth ... --plot` (the same plot that `make main` writes). With the loop settled the third harmonic of the tone, near 116 MHz, reads -52.1 dBV, 27.4 dB above its level with the notch disabled (-79.5 dBV) and 2.3 dB under the residual tone (-49.8 dBV), read from the same spectra. Its cause was not examined, and no row of the specification measures it.
 
 ![Output spectrum at tt, code 15](doc/notch_spectrum_tt.png)
 
