@@ -19,7 +19,7 @@ SEARCH_CLOCKS = 456 + 48 + 3
 
 # logic images: the product, and a copy with a short start delay for benches that start settled
 PRODUCT = ("pohtra_ctrl.vvp", 660)
-SHORT_START = ("pohtra_ctrl_short.vvp", 99)
+SHORT_START = ("pohtra_ctrl_short.vvp", 48)
 THERM = " ".join(f"therm{k}" for k in range(31))
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|could not find", re.I | re.M)
@@ -164,17 +164,18 @@ def static_lines(code, tone_hz, tone=TONE):
     return lines
 
 
-def transient(name, lines, stop, step, ramp, record_from=0.0):
+def transient(name, lines, stop, step, ramp, record_from=0.0, divide=1):
     """Run the channel and write its record from record_from on; the logic runs in Icarus through d_cosim.
 
-    ngspice holds the step to step only from record_from on, which is where the tone starts.
+    The record is resampled to step, and ngspice holds its own step to step / divide over the whole run.
     """
     supply = "vsup vdd 0 pwl(0 0 1u {vdd})" if ramp else "vsup vdd 0 {vdd}"
     body = head(f"{name} transient") + [supply] + lines
+    cap = step / divide
     body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n) v(vdd)",
              ".save " + " ".join(f"v(trim{bit})" for bit in range(6)),
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {step:.4e} {stop:.6e} {record_from:.6e}{' uic' if ramp else ''}", "linearize",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    body += [f"tran {step:.4e} {stop:.6e} {record_from:.6e} {cap:.4e}{' uic' if ramp else ''}", "rusage all", "linearize",
              "let vin = v(in_p) - v(in_n)", "let vout = v(out_p) - v(out_n)", "let vatt = v(xdut.vatt_p) - v(xdut.vatt_n)",
              "let notch_on = v(notch_on)", "let cal_done = v(cal_done)",
              "let trim = (32 * v(trim5) + 16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdd)",
@@ -192,7 +193,7 @@ def window(record, start, stop, keep):
 
 
 def settled_depth(record, label, tone):
-    """Depth, and the settling time in us, which is None where the loop never holds within 1 dB."""
+    """Depth, the settling time in us (None where the loop never holds within 1 dB) and vatt's excursion in mV."""
     # below 10 MHz the standard 200 ns settled window holds under two periods, so it is widened to three
     result = depth.measure(record, window=max(depth.SETTLED_WINDOW, 3 / tone))
     try:
@@ -200,16 +201,19 @@ def settled_depth(record, label, tone):
     except MeasureError as error:
         print(f"{label}: no settling time, {error}", file=sys.stderr)
         settle = None
-    print(f"{label}: depth {result.depth_db:.2f} dB at {result.frequency / 1e6:.3f} MHz", file=sys.stderr)
-    return result.depth_db, settle
+    moved = depth.excursion(record, result) * 1e3
+    print(f"{label}: depth {result.depth_db:.2f} dB at {result.frequency / 1e6:.3f} MHz, "
+          f"vatt moved {moved:+.1f} mV from {result.start_edge}", file=sys.stderr)
+    return result.depth_db, settle, moved
 
 
 def supply_current():
     """Mean supply current at the top code with the loop settled on a tone at its centre."""
     tone = find_centres([31])[0]
     body = head("supply current at the top code") + ["vsup vdd 0 {vdd}"] + static_lines(31, tone)
-    body += [".save i(vsup) v(out_p) v(out_n)", ".control", f"tran {1 / tone / 24:.4e} 3u",
-             "meas tran idd avg i(vsup) from=2u to=3u", ".endc"]
+    # the loop settles within 0.6 us, so the mean is taken over the fourth half microsecond
+    body += [".save i(vsup) v(out_p) v(out_n)", ".control", f"tran {1 / tone / 24:.4e} 2u",
+             "meas tran idd avg i(vsup) from=1.5u to=2u", ".endc"]
     text = run("current", body)
     found = re.search(r"^idd\s*=\s*(\S+)", text, re.M)
     if not found:
@@ -221,8 +225,8 @@ def input_noise():
     """Input-referred noise from .noise, with vatt held at the value the loop settled to on a code 15 tone."""
     tone = find_centres([15])[0]
     body = head("settled vatt for the noise run") + ["vsup vdd 0 {vdd}"] + static_lines(15, tone)
-    body += [".save v(xdut.vatt_p) v(xdut.vatt_n)", ".control", f"tran {1 / tone / 24:.4e} 4u",
-             "meas tran vatt_p avg v(xdut.vatt_p) from=3.5u to=4u", "meas tran vatt_n avg v(xdut.vatt_n) from=3.5u to=4u",
+    body += [".save v(xdut.vatt_p) v(xdut.vatt_n)", ".control", f"tran {1 / tone / 24:.4e} 2.5u",
+             "meas tran vatt_p avg v(xdut.vatt_p) from=2u to=2.5u", "meas tran vatt_n avg v(xdut.vatt_n) from=2u to=2.5u",
              ".endc"]
     text = run("settle", body)
     held = {}
@@ -257,8 +261,8 @@ def input_noise():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["notch", "depth_top", "depth_low", "depth_mid", "current", "noise", "gated"])
-    parser.add_argument("--full-step", action="store_true",
-                        help="the step held from the start of the run, to check the shortcut")
+    parser.add_argument("--fine", action="store_true",
+                        help="step held to a thirty-second of the tone period, to show what the step costs in depth")
     arguments = parser.parse_args()
     period = 1 / CLOCK
 
@@ -271,20 +275,19 @@ def main():
             return 0
 
         # Only the notch bench starts from a supply ramp with the product's start delay. The others
-        # start from an operating point with the bias settled, so their logic waits 3 us, not 20.
+        # start from an operating point with the bias settled, so their logic waits 1.45 us, not 20.
         code = {"notch": 15, "depth_top": 31, "depth_low": 0, "gated": 15}.get(arguments.bench)
         ramp = arguments.bench == "notch"
         reset_at = 1e-6 if ramp else 0.1e-6
         image, start_clocks = PRODUCT if ramp else SHORT_START
         done = reset_at + (start_clocks + SEARCH_CLOCKS) * period
 
-        # The notch and depth_top benches keep the tone on through the search, from 1 us before it, so
-        # that a tone present during calibration is covered. The others start it 1 us before cal_zero
-        # falls. The step is held to a sixteenth of the tone period only while the tone is on.
+        # depth_top keeps the tone on through the search, from 1 us before it, at the top code where the
+        # tone leaks into the multiplier most. The others start it 1 us before cal_zero falls.
         search = reset_at + (start_clocks - 3) * period
-        through = arguments.bench in ("notch", "depth_top")
+        through = arguments.bench == "depth_top"
         quiet = search - 1e-6 if through else search + 456 * period - 1e-6
-        record_from = 0.0 if arguments.full_step else quiet
+        divide = 2 if arguments.fine else 1
         if code is not None:
             tone = find_centres([code])[0]
             edges = [0.05e-6, done + 3e-6]
@@ -293,14 +296,15 @@ def main():
                 edges = [done + 0.2e-6 + 937.5e-9 * symbol + shift for symbol in range(8) for shift in (0, 312.5e-9)]
             lines = logic_lines([(0, code)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
-            record = transient(arguments.bench, lines, stop, 1 / tone / 16, ramp, record_from)
+            record = transient(arguments.bench, lines, stop, 1 / tone / 16, ramp, quiet, divide)
             if arguments.bench == "gated":
                 result = depth.measure(record, window=max(depth.SETTLED_WINDOW, 3 / tone))
                 print(f"gated: depth {result.depth_db:.2f} dB in the last symbol", file=sys.stderr)
                 print(f"depth_db = {result.depth_db:.4f}")
                 return 0
-            value, settle = settled_depth(record, arguments.bench, tone)
+            value, settle, moved = settled_depth(record, arguments.bench, tone)
             print(f"depth_db = {value:.4f}")
+            print(f"vatt_excursion_mv = {moved:.4f}")
             # A loop that never settles prints no settling time, so its row fails as not measured.
             if settle is not None:
                 print(f"settle_us = {settle:.4f}")
@@ -311,11 +315,13 @@ def main():
             edges = [0.05e-6, done + 3e-6, second + 0.2e-6, second + 3.2e-6]
             lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
-            record = transient("depth_mid", lines, stop, 1 / tone / 16, ramp, record_from)
-            first = window(record, 0, second, ["vin", "vout", "notch_on", "cal_done"])
-            last = window(record, second, stop, ["vin", "vout", "notch_on"])
-            depths = [settled_depth(first, "code 0", tone)[0], settled_depth(last, "code 1", tone)[0]]
-            print(f"depth_db = {min(depths):.4f}")
+            record = transient("depth_mid", lines, stop, 1 / tone / 16, ramp, quiet, divide)
+            first = window(record, 0, second, ["vin", "vout", "notch_on", "cal_done", "vatt"])
+            last = window(record, second, stop, ["vin", "vout", "notch_on", "vatt"])
+            results = [settled_depth(first, "code 0", tone), settled_depth(last, "code 1", tone)]
+            value, _, moved = min(results, key=lambda result: result[0])
+            print(f"depth_db = {value:.4f}")
+            print(f"vatt_excursion_mv = {moved:.4f}")
     except (BenchError, MeasureError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

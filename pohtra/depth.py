@@ -136,3 +136,25 @@ def settling(record, depth, names=Names(), periods=1):
             f"{label}: the loop is not within {SETTLE_BAND_DB:g} dB of its depth for "
             f"{SETTLED_HOLD * 1e9:.0f} ns before the settled window (it enters at {settled * 1e6:.3f} us)")
     return max(settled - depth.start, 0.0)
+
+
+def excursion(record, depth, name="vatt"):
+    """Change of a control voltage from the start edge to the mean over the settled window, in volts.
+
+    A loop that never moves still reads as settled when it starts near its final gain, so the
+    excursion is printed beside the settling time.
+    """
+    time = record.scale
+    level = record.real(name)
+    label = record.path.name
+    if not time[0] <= depth.start <= time[-1]:
+        raise MeasureError(f"{label}: the start edge at {depth.start * 1e6:.3f} us lies outside the record")
+    start, stop = depth.on_window
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{label}: the settled window holds fewer than two points of {name}")
+    if not np.all(np.isfinite(level[inside])):
+        raise MeasureError(f"{label}: {name} is not finite in the settled window")
+    initial = float(np.interp(depth.start, time, level))
+    settled = float(np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return settled - initial

@@ -118,3 +118,33 @@ def test_missing_file_among_several_fails(tmp_path, post):
     record(tmp_path, "tran_0.txt")
     code, figures, _ = post("depth", tmp_path, "tran_0.txt", "tran_1.txt")
     assert code != 0 and figures == {}
+
+
+def control(time, start, final, tau=0.1e-6, begin=0.3e-6):
+    """A control voltage that starts at start and settles to final after begin."""
+    level = np.full_like(time, start)
+    later = time >= begin
+    level[later] = final + (start - final) * np.exp(-(time[later] - begin) / tau)
+    return level
+
+
+@pytest.mark.parametrize("start, final", [(0.0, 0.12), (0.05, -0.2)])
+def test_excursion_from_cal_done_to_the_settled_window(tmp_path, start, final):
+    columns = synthetic.notch(TIME, release=20e-9)
+    columns["vatt"] = control(TIME, start, final)
+    data = wave.read(synthetic.write(tmp_path / "tran.txt", columns))
+    result = depth.measure(data)
+    assert depth.excursion(data, result) == pytest.approx(final - start, abs=1e-3)
+
+
+def test_frozen_control_has_no_excursion(tmp_path):
+    columns = synthetic.notch(TIME, release=20e-9)
+    columns["vatt"] = np.full_like(TIME, 0.07)
+    data = wave.read(synthetic.write(tmp_path / "tran.txt", columns))
+    assert depth.excursion(data, depth.measure(data)) == pytest.approx(0, abs=1e-9)
+
+
+def test_excursion_without_the_control_column_fails(tmp_path):
+    data = record(tmp_path)
+    with pytest.raises(MeasureError, match="no column vatt"):
+        depth.excursion(data, depth.measure(data))
