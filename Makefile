@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic test main gated gm_unit crossed step_check mismatch clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 netlists: $(NETLISTS)
 
@@ -16,16 +16,21 @@ build/netlist/%.spice: cells/%.sch
 
 LOGIC := logic/pohtra_ctrl.sv logic/pohtra_ctrl_cosim.sv
 
-logic: build/logic/pohtra_ctrl.vvp build/logic/pohtra_ctrl_short.vvp
+logic: build/logic/pohtra_ctrl.vvp build/logic/pohtra_ctrl_short.vvp build/logic/pohtra_ctrl_core.vvp
 
 build/logic/pohtra_ctrl.vvp: $(LOGIC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s pohtra_ctrl_cosim -o $@ $(LOGIC)
 
-# benches that start from a settled operating point wait 3 us instead of 20
+# benches that start from a settled operating point wait 1.45 us instead of 20
 build/logic/pohtra_ctrl_short.vvp: $(LOGIC)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s pohtra_ctrl_cosim -P pohtra_ctrl_cosim.StartDelay=99 -o $@ $(LOGIC)
+	iverilog -g2012 -s pohtra_ctrl_cosim -P pohtra_ctrl_cosim.StartDelay=48 -o $@ $(LOGIC)
+
+# the core's calibration bench starts from the core's own operating point and waits 16 clocks
+build/logic/pohtra_ctrl_core.vvp: $(LOGIC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s pohtra_ctrl_cosim -P pohtra_ctrl_cosim.StartDelay=16 -o $@ $(LOGIC)
 
 # whole channel at tt with the logic running, and the output spectrum of its record
 main: all
@@ -44,9 +49,9 @@ CROSSED := ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc
 crossed: all
 	signoff sim benches/crossed.toml startup centres stability passband depth_low --corner $(CROSSED) --out build/crossed
 
-# depth_low as CI runs it and with the step held from the start, on the same netlists
+# depth_low with the step CI uses and with half of it, on the same netlists
 step_check: all
-	signoff sim signoff/pohtra.toml depth_low depth_low_full_step --corner tt --out build/step_check
+	signoff sim signoff/pohtra.toml depth_low depth_low_fine --corner tt --out build/step_check
 
 # the core's mismatch samples at the two extreme corners
 mismatch: all
@@ -60,6 +65,30 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lms_core.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/lms_core.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$${PYTHON_EXE:-python3} layout/lms_core_png.py build/layout/lms_core.gds doc/lms_core_layout.png
+
+# pohtra_ctrl through the stock OpenROAD flow on sky130hd, and its slack and route figures
+.PHONY: flow
+flow:
+	python3 logic/run_flow.py build/flow
+
+# the Verilog-A model of one channel, and its records too long for CI, from block runs at tt
+.PHONY: model model_records model_frequency model_amplitude model_calibration model_parameters
+model: build/model/pohtra_model.osdi
+
+build/model/pohtra_model.osdi: model/pohtra_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# A failed record does not stop make, and a run that fails inside a record leaves its row without a depth.
+model_frequency model_amplitude model_calibration: all
+	@mkdir -p build/model
+	-signoff sim model/records.toml $@ --corner tt --out build/model/$@
+
+model_records: model_frequency model_amplitude model_calibration
+
+# the parameters that depth_small gives the model beside each sample's own core, at the three corners
+model_parameters: all
+	signoff sim model/records.toml model_parameters --corner tt,slow_cold,fast_hot --out build/model/model_parameters
 
 test:
 	python3 -m pytest -q tests
