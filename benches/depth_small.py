@@ -3,20 +3,28 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from tran import SEARCH_CLOCKS, SHORT_START, BenchError, latch_nodeset, logic_copy, run  # noqa: E402
+from pohtra import model  # noqa: E402
+from pohtra.wave import MeasureError  # noqa: E402
+from tran import SEARCH_CLOCKS, BenchError, folder, latch_nodeset, logic_copy, run  # noqa: E402
 
 CLOCK = 528e6 / 16
 TONE_HZ = 20e6
 TONE = 0.02
+WEAK_TONE = 0.02
 C_INT = 0.33e-12
 SETTLE = 50e-9
 WINDOW = 300e-9
+SPANS = (30e-9, 100e-9, WINDOW)
 LINEAR = 0.4
 HIGH = "{vdd}"
-CAL_CLOCKS = SHORT_START[1] + SEARCH_CLOCKS
+CORE_START = ("pohtra_ctrl_core.vvp", 16)
+CAL_CLOCKS = CORE_START[1] + SEARCH_CLOCKS
 CONTROLS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_half", "cal_zero", "int_reset",
             "lms_hold", "cmp_clk")
 
@@ -102,23 +110,25 @@ def gain():
         "vtr0 trim0 0 dc 0",
         ".save v(vatt_p) v(vatt_n) v(bp_p) v(bp_n) v(out_p) v(out_n)",
         ".control",
-        f"tran 0.5n {stop_2 + 10e-9:.6e} 0 1n",
+        # the window holds whole tone periods, so the rms is exact at sixteen steps a period
+        f"tran 0.5n {stop_2 + 10e-9:.6e} 0 {1 / TONE_HZ / 16:.4e}",
         "let vd = v(vatt_p) - v(vatt_n)", "let vbp = v(bp_p) - v(bp_n)", "let vout = v(out_p) - v(out_n)",
-        f"meas tran amp_bp pp vbp from={start:.6e} to={stop:.6e}",
-        f"meas tran amp_out pp vout from={start:.6e} to={stop:.6e}",
+        f"meas tran rms_bp rms vbp from={start:.6e} to={stop:.6e}",
+        f"meas tran rms_out rms vout from={start:.6e} to={stop:.6e}",
         f"meas tran pos_start find vd at={start:.6e}",
         f"meas tran pos_stop find vd at={stop:.6e}",
         f"meas tran neg_start find vd at={start_2:.6e}",
         f"meas tran neg_stop find vd at={stop_2:.6e}",
         ".endc",
     ]
-    found = measured(run("gain", lines), ["amp_bp", "amp_out", "pos_start", "pos_stop", "neg_start", "neg_stop"])
+    found = measured(run("gain", lines), ["rms_bp", "rms_out", "pos_start", "pos_stop", "neg_start", "neg_stop"])
     linear("gain", [found["pos_stop"], found["neg_stop"]])
-    product = (found["amp_bp"] / 2) * (found["amp_out"] / 2) / 2
+    amplitudes = {name: found[f"rms_{name}"] * np.sqrt(2) for name in ("bp", "out")}
+    product = amplitudes["bp"] * amplitudes["out"] / 2
     positive = (found["pos_stop"] - found["pos_start"]) / WINDOW
     negative = (found["neg_stop"] - found["neg_start"]) / WINDOW
     value = 1e6 * C_INT * (positive - negative) / 2 / product
-    print(f"gain: amplitudes {found['amp_bp'] / 2 * 1e3:.2f} and {found['amp_out'] / 2 * 1e3:.2f} mV, "
+    print(f"gain: amplitudes {amplitudes['bp'] * 1e3:.2f} and {amplitudes['out'] * 1e3:.2f} mV, "
           f"slopes {positive * 1e-6:.4f} and {negative * 1e-6:.4f} V/us", file=sys.stderr)
     if value <= 0:
         raise BenchError(f"the conversion gain came out {value:.1f} uA/V2")
@@ -144,16 +154,25 @@ def offset_current(name, code):
     ] + bits + [
         ".save v(vatt_p) v(vatt_n)",
         ".control",
-        f"tran 0.5n {stop + 10e-9:.6e} 0 2n",
+        # no tone here, so the step is left to the error control up to 10 ns
+        f"tran 0.5n {stop + 10e-9:.6e} 0 10n",
         "let vd = v(vatt_p) - v(vatt_n)",
         f"meas tran drift_start find vd at={start:.6e}",
-        f"meas tran drift_stop find vd at={stop:.6e}",
+    ] + [f"meas tran drift_{index} find vd at={start + span:.6e}" for index, span in enumerate(SPANS)] + [
         ".endc",
     ]
-    found = measured(run(name, lines), ["drift_start", "drift_stop"])
-    linear(name, [found["drift_stop"]])
-    print(f"{name}: vatt {found['drift_start'] * 1e3:.2f} to {found['drift_stop'] * 1e3:.2f} mV", file=sys.stderr)
-    return C_INT * (found["drift_stop"] - found["drift_start"]) / WINDOW
+    found = measured(run(name, lines), ["drift_start"] + [f"drift_{index}" for index in range(len(SPANS))])
+
+    # A large offset, such as a trim of the wrong sign leaves, takes vatt out of the integrator's
+    # linear range within the full window, so the longest window that stays inside it is used.
+    inside = [(span, found[f"drift_{index}"]) for index, span in enumerate(SPANS)
+              if abs(found[f"drift_{index}"]) <= LINEAR]
+    if not inside:
+        linear(name, [found[f"drift_{index}"] for index in range(len(SPANS))])
+    span, end = max(inside)
+    print(f"{name}: vatt {found['drift_start'] * 1e3:.2f} to {end * 1e3:.2f} mV in {span * 1e9:.0f} ns",
+          file=sys.stderr)
+    return C_INT * (end - found["drift_start"]) / span
 
 
 def calibrate():
@@ -175,7 +194,7 @@ def calibrate():
         "xctrl clk rst_n code0 code1 code2 code3 code4 notch_req cal_req cmp_out",
         f"+ {therm}",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 trim_half cal_zero int_reset lms_hold notch_on cmp_clk cal_done ctrl_cosim",
-        f'.include "{logic_copy(SHORT_START[0])}"',
+        f'.include "{logic_copy(CORE_START[0])}"',
         ".save v(cal_done) " + " ".join(f"v(trim{bit})" for bit in range(6)),
         ".control",
         # no tone here, so the step is left to the error control up to 10 ns
@@ -200,20 +219,41 @@ def calibrate():
     return code
 
 
+def weak_tone(conversion, residual):
+    """Settled depth of the model for a 20 mV tone, with this sample's gain and residual offset.
+
+    The rest of the model's parameters come from block runs at the corner, kept in model/ by make
+    model_parameters, because repeating them for every sample would cost about 1.5 processor-minutes
+    a sample. They hold the biquad and the summer, which set the loop's gain but not its offset.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set: run this through signoff")
+    path = ROOT / "model" / f"parameters_{corner}.json"
+    parameters = model.Parameters.load(path).with_sample(conversion, residual)
+    settled = model.settled_depth(parameters, WEAK_TONE, folder=folder(), name="weak_tone")
+    print(f"weak tone: model depth {settled.depth_db:.2f} dB with {residual:.2f} mV2 left, "
+          f"vatt moved {settled.excursion_v * 1e3:+.1f} mV (parameters from {path.name})", file=sys.stderr)
+    return settled.depth_db
+
+
 def main():
     try:
         conversion = gain()
         before = offset_current("offset_before", 0b100000)
         code = calibrate()
         after = offset_current("offset_after", code)
-    except BenchError as error:
+        residual = 1e12 * after / conversion
+        weak = weak_tone(conversion, residual)
+    except (BenchError, model.ModelError, MeasureError) as error:
         print(f"depth_small: {error}", file=sys.stderr)
         return 1
 
     print(f"gain_ua_v2 = {conversion:.4f}")
     print(f"offset_before_mv2 = {1e12 * before / conversion:.4f}")
     print(f"trim_code = {code}")
-    print(f"offset_after_mv2 = {1e12 * after / conversion:.4f}")
+    print(f"offset_after_mv2 = {residual:.4f}")
+    print(f"depth_db = {weak:.4f}")
     return 0
 
 
