@@ -1,10 +1,10 @@
-* bias start-up of the whole channel on a 100 ns and a 2 us supply ramp, both ending at 10 us, and from
+* bias start-up of the whole channel on a 100 ns and a 2 us supply ramp, both ending at 2.5 us, and from
 * the bias core's zero-current state with the supply already up
 .include ../spice/biquad.spice
 .include ../spice/pohtra.spice
 .param ramp=100n
 .param held=0
-vsup vdd 0 dc {vdd} pwl(0 {held*vdd} {10u-ramp} {held*vdd} 10u {vdd})
+vsup vdd 0 dc {vdd} pwl(0 {held*vdd} {2.5u-ramp} {held*vdd} 2.5u {vdd})
 
 * The core's zero-current state is an equilibrium that only the start-up device leaves. A supply ramp
 * kicks the core out of it through its capacitances, so it is also started from that state here.
@@ -41,7 +41,8 @@ foreach ramp 100n 2u 0
     alterparam ramp=$ramp
   end
   reset
-  tran 20n 30u uic
+  * 20.1 us after the ramps, so that a line that never settles reads longer than the 20 us limit
+  tran 20n 22.6u uic
   linearize
   let zero = 0 * time
   let vbn = v(xdut.vbn)

@@ -311,8 +311,9 @@ def main():
         else:
             low, next_up = find_centres([0, 1])
             tone = (low + next_up) / 2
-            second = done + 3.6e-6
-            edges = [0.05e-6, done + 3e-6, second + 0.2e-6, second + 3.2e-6]
+            # each code holds the notch for 1.8 us, three times the loop's slowest settling
+            second = done + 2.4e-6
+            edges = [0.05e-6, done + 1.8e-6, second + 0.2e-6, second + 2.0e-6]
             lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
             record = transient("depth_mid", lines, stop, 1 / tone / 16, ramp, quiet, divide)

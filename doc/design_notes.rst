@@ -250,14 +250,54 @@ against the 0.33 pF integrating capacitor. The comparator's internal nodes carry
 ends at trim code 36 with 113 mV2 of loop offset left, where the schematic ends at 32 with almost
 none (``depth_small`` at tt, nominal sample).
 
-Bench shortcut against the full step
+Depth limited by the simulation step
 ------------------------------------
 
-``make step_check`` ran ``depth_low`` at tt as CI runs it and with the time step held to a sixteenth
-of the tone period from the start of the run, on the design of commit 90a66c6 with the extracted
-core. The depth was 29.60 and 29.68 dB and the settling time 0.959 and 0.953 us, with trim code 36 in
-both. An earlier form of the check also kept the tone on through the search in the held run, and
-then differed by 0.36 dB, because a tone present during calibration moves the trim slightly.
+The transient benches hold ngspice's step to a sixteenth of the tone period. The trapezoidal rule
+lowers the resonance of the biquad's integrators by about (omega h)^2/12 at a step h, 1.3 % at a
+sixteenth of a period, so the band-pass copy meets the tone at its ``.ac`` centre with about 1.2
+degrees of numerical phase, and the settled residual cannot fall much below 34 dB. ``depth_low`` at
+tt read 30.20, 31.93 and 37.64 dB with the step held to a twelfth, a sixteenth and a thirty-second of
+the tone period (``signoff sim`` on the design of commit 8df2f8c). ``model_check`` runs its short
+channel transient at a sixteenth and at a thirty-second of the period and extrapolates to a zero
+step: at code 15 and tt it read 29.26 and 34.41 dB, 37.05 dB extrapolated. The depth figures of
+the transient benches are therefore lower bounds, 5 to 8 dB under the design's own depth at the code
+centres. A finer step would double the cost of every transient bench, so the benches keep a
+sixteenth, which also keeps their figures comparable with every earlier run. ``make step_check``
+runs ``depth_low`` at both steps at tt.
+
+An earlier form of that check compared ``depth_low`` recorded from the tone's start with the same
+bench recorded from the start of the run, on the understanding that ngspice held its step only
+from the record's start. It holds the step over the whole run, so the two runs were the same
+simulation in two records, and the 0.08 dB between them was no measure of the step.
+
+Step cap in the parts without a tone
+------------------------------------
+
+Because ngspice holds the step from the start of the run, the 34 us of ``notch`` before the tone
+were simulated at 1.6 ns steps. With the step capped at 10 ns, and the error control left to hold
+the step while the tone is on, ``notch`` at tt took 10,196 time points instead of 27,465, but the
+error control then allowed steps longer than a sixteenth of the tone period and the depth fell from
+30.00 to 28.10 dB. The cap was put back to a sixteenth of the period. ngspice takes one cap for a
+whole run, and the logic's state in Icarus cannot be carried into a second run, so the parts without
+a tone cannot be simulated at a longer step.
+
+Device bypass
+-------------
+
+ngspice's device bypass (``option bypass=1``) skips the evaluation of a device whose terminal
+voltages have not moved, which suits the trim DAC's units. It made the core's calibration run about
+a third faster with the same trim code, but ``depth_low`` at tt then read 0.55 dB over 14,107 time
+points, against 31.93 dB without it, so it is not used.
+
+Offset measurement out of the integrator's range
+------------------------------------------------
+
+With the trim DAC's outputs reversed (the planted fault), the search ends at code 63 and leaves
+about 870 mV2 of loop offset (``depth_small`` at tt, nominal sample). vatt then leaves the
+integrator's 0.4 V linear range within the 300 ns window of the offset measurement, and the bench
+stopped without a figure, which a fault run counts as no catch. The measurement now reads the drift
+over 30, 100 and 300 ns and takes the longest window that stays within the linear range.
 
 Centre gain of the biquad over corners
 --------------------------------------

@@ -73,6 +73,9 @@ module pohtra_model(vdd, vss, in_p, in_n, out_p, out_n,
     parameter real int_cap = 0.56e-12 from (0:inf);
     parameter real int_leak = 0 from [0:inf);
     parameter real reset_res = 2e3 from (0:inf);
+    parameter real att_limit = 0.5 from (0:inf);
+    parameter real clamp_cond = 1e-3 from (0:inf);
+    parameter real clamp_width = 0.01 from (0:inf);
     parameter real att_cm = 1.1;
     parameter real cm_cond = 1e-6 from (0:inf);
 
@@ -92,7 +95,7 @@ module pohtra_model(vdd, vss, in_p, in_n, out_p, out_n,
     parameter real logic_width = 0.02 from (0:inf);
 
     real count, omega, gm1, gm2, gm3, gm4, vatt, gain_bp, residue;
-    real zero, hold, reset, through, dac, offset, product, current;
+    real zero, hold, reset, through, dac, offset, product, current, clamp;
 
     analog begin
         count = `LEVEL(therm0) + `LEVEL(therm1) + `LEVEL(therm2) + `LEVEL(therm3) +
@@ -145,7 +148,10 @@ module pohtra_model(vdd, vss, in_p, in_n, out_p, out_n,
         current = (1 - hold) * mult_gain * (product + offset + dac);
 
         // integrator between the vatt pins
-        I(vatt_p, vatt_n) <+ int_cap * ddt(vatt) + int_leak * vatt + reset * vatt / reset_res - current;
+        // the integrator's outputs run into their rails beyond att_limit
+        clamp = clamp_cond * ((vatt - att_limit) * (1 + tanh((vatt - att_limit) / clamp_width))
+            + (vatt + att_limit) * (1 - tanh((vatt + att_limit) / clamp_width))) / 2;
+        I(vatt_p, vatt_n) <+ int_cap * ddt(vatt) + int_leak * vatt + reset * vatt / reset_res + clamp - current;
         I(vatt_p, vss) <+ cm_cond * ((V(vatt_p, vss) + V(vatt_n, vss)) / 2 - att_cm);
         I(vatt_n, vss) <+ cm_cond * ((V(vatt_p, vss) + V(vatt_n, vss)) / 2 - att_cm);
 
