@@ -90,6 +90,17 @@ model_records: model_frequency model_amplitude model_calibration
 model_parameters: all
 	signoff sim model/records.toml model_parameters --corner tt,slow_cold,fast_hot --out build/model/model_parameters
 
+# the datasheet's plots, from the run folders of a signoff run (RUN) and the model's frequency record
+RUN ?= build/signoff/pohtra
+CORNERS := tt slow_cold fast_hot
+.PHONY: plots
+plots:
+	python3 -m pohtra.plots centres doc/centres.png $(foreach c,$(CORNERS),$(c)=$(RUN)/spec/centres/$(c))
+	python3 -m pohtra.plots passband doc/passband.png $(foreach c,$(CORNERS),$(c)=$(RUN)/spec/passband/$(c))
+	python3 -m pohtra.plots settling doc/settling_top_code.png tt=$(RUN)/spec/depth_top/tt/depth_top.txt
+	python3 -m pohtra.post depth $(RUN)/spec/notch/tt notch.txt --plot doc/notch_spectrum_tt.png
+	python3 -m pohtra.plots frequency doc/depth_frequency.png tt=build/model/depth_frequency.csv
+
 test:
 	python3 -m pytest -q tests
 

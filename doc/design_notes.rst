@@ -128,21 +128,79 @@ after the ramp ends at tt, slow_cold and fast_hot (the slower of the two ramps).
 CI time
 -------
 
-The first whole CI run took about 80 minutes on 8 cores, 78 of them in the spec check, and a later
-one 56 minutes. The depth benches now start from an operating point with a 3 us start delay, the
-step is held only while the tone is on, the receiver clock is a sine, the core's calibration bench
-lets the error control pick its step, and the comparator's latch gets starting values. The CI run of
-commit b515ae8 on a clean clone took 28.1 minutes and 181.4 minutes of tool processor time on 8
-cores, and that of commit 65bd62c 27.4 and 184.3. In that run the longest benches were ``depth_top``
-(14 to 20 minutes at each corner) and ``notch`` (13 to 18), read from the times of their run
-folders' files. A run of commit 50adca2 with one other simulation beside it took 32.8 and 220.1,
-every bench 15 to 25 % slower, and the next run, of commit 8ff9a0f with nothing beside it, took 33.5
-and 225.6, over the 30 and 200 aimed at. Its benches were 10 to 25 % slower than those of 65bd62c as
-well, the passband and stability benches included. The stability bench simulates schematics only,
-so the wiring change cannot reach it, yet it took 38 s at tt in the first run and 48 s in the second.
-The same design (commit d11e038, which changes only documents after 8ff9a0f) was run again on a
-clean clone with no other simulation running and took 26.4 minutes and 177.8 minutes, with the same
-figures, so the wiring change does not account for the longer run.
+The first whole CI run took about 80 minutes on 8 cores, and the run of commit d11e038 26.4 minutes
+and 177.8 minutes of tool processor time, the same design taking 33.5 and 225.6 in another run and
+36.2 and 247.9 on another machine. At 248 processor-minutes a 2-core machine passes CI's two hours.
+
+The model, ``model_check``, the logic flow, the core's own run of ``depth_small`` and the trim fault
+add about 45 processor-minutes. Against them, ``notch`` now starts its tone 1 us before cal_zero
+falls (30.00 against 29.99 dB at tt), the depth benches wait 1.45 us instead of 3 us for their
+calibration (``depth_top`` 27.93 against 27.94 dB at tt), ``depth_mid`` holds each code for 1.8 us
+instead of 3 us (13.88 against 13.89 dB), ``centres`` sweeps 0.65 to 1.45 times each code's typical
+centre on the same grid (the same three figures at tt), the start-up ramps end at 2.5 us instead of
+10 us (slowest line 4.66 against 5.02 us at tt), ``current`` and ``noise`` settle for 2 and 2.5 us instead of 3 and 4 us, and the core's
+calibration starts after 16 clocks with its gain read by rms at sixteen steps a period. The pairs
+are ``signoff sim`` runs at tt of the design of 8df2f8c before and after each change.
+
+The CI run of commit 2de30a9 on a clean clone, with nothing else running, took 35.2 minutes and
+213.0 processor-minutes, over the 25 and 150 aimed at. The channel's benches took these minutes at
+tt, slow_cold and fast_hot, read from the times of their run folders' files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``depth_top``
+     - 16.5
+     - 13.5
+     - 20.1
+   * - ``notch``
+     - 12.8
+     - 10.5
+     - 14.2
+   * - ``model_check``
+     - 4.7
+     - 4.8
+     - 5.3
+   * - ``depth_mid``
+     - 4.3
+     - 4.7
+     - 5.1
+   * - ``depth_low``
+     - 3.6
+     - 3.4
+     - 4.3
+   * - ``centres``
+     - 3.2
+     - 3.3
+     - 2.4
+   * - ``passband``
+     - 2.7
+     - 2.8
+     - 2.2
+   * - ``noise``
+     - 2.7
+     - 2.7
+     - 2.7
+   * - ``startup``
+     - 1.5
+     - 1.5
+     - 1.3
+
+``depth_small`` took 13.1 minutes over its 12 samples in the channel's configuration, as much again
+in the core's and in the trim fault, ``current`` 3.5 and ``logic_flow`` 2.9. The three faults of the
+channel's configuration took 470 s of wall time.
+
+``depth_top`` and ``notch`` are 40 % of the total. Both are held to a sixteenth of the tone period
+over the whole run (see the notes on the step), so the 34 us of ``notch`` before its tone cost as
+much as the tone itself, and ``depth_top`` keeps its tone through the 14 us search by design. Three
+ways to cheapen them were tried and recorded here: a 10 ns step cap outside the tone (the depth fell
+by 1.9 dB), device bypass (the loop failed) and the shorter runs above (kept). With ngspice's one
+step cap a run and the logic's state held in Icarus, the parts without a tone cannot be simulated at
+a longer step, and the 150 processor-minutes are not reached.
 
 Code steps shrinking with the code
 ----------------------------------

@@ -207,3 +207,65 @@ points, a DC sweep of vatt and an ``.ac`` run of the channel on the schematic, a
      - The bench also holds the bias core's current, read as the voltage on its resistor, to 2 % of
        the operating point, and every mirrored line follows that current.
      - ``startup`` at every corner
+
+Review of the drawn design
+--------------------------
+
+The design as landed with the drawn core was reviewed once more, from its cells, levels, benches and
+layout script, with the placement procedure run alone, the core's GDS measured and one transient of
+the channel at tt. The cases below held for that design. Figures in the fix column name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - CI's cost depends on the machine: 26.4 and 177.8 processor-minutes on one 8-core machine and
+       36.2 and 247.9 on another, before the model, ``model_check`` and the logic flow were added.
+     - serious
+     - Not met. ``notch`` starts its tone 1 us before cal_zero falls, the depth benches start from a
+       1.45 us delay, ``depth_mid`` holds each code for 1.8 us, ``centres`` sweeps near each code,
+       ``current`` and ``noise`` settle for 2 and 2.5 us, the start-up ramps end at 2.5 us, and the
+       core's calibration starts after 16 clocks. ngspice holds its step cap over the whole run, and
+       the depth figures need a sixteenth of the tone period wherever the tone is on, so the parts
+       without a tone cannot be made cheap (design notes). The CI run of commit 2de30a9 took 35.2 minutes and 213.0 processor-minutes, so the case stays
+       open with those figures.
+     - The CI run's own printed times; ``make step_check``
+   * - With the loop settled, the output's third harmonic is 27 dB above its level with the notch
+       disabled, from the summer's undegenerated band-pass pair.
+     - serious
+     - Open. The summer is redrawn in the next piece of work. The datasheet states the figure.
+     - None yet
+   * - At ss, 85 C, 1.62 V with resistors and capacitors low the biquad stops resonating, because the
+       units' tails leave saturation.
+     - serious
+     - Open, listed in ``signoff/pending`` as ``crossed_hot_low_supply``.
+     - ``make crossed``
+   * - ``pair_row`` places count-1 rows interdigitated, not in common centroid, and the core is
+       sparse (0.192 mm2).
+     - moderate
+     - Open. The core is redrawn in later work.
+     - None yet
+   * - The settling rows and the midway row pass with a frozen loop, because the integrator starts
+       within about 10 % of its settled gain.
+     - moderate
+     - The depth benches print ``vatt_excursion_mv``, vatt's change from cal_done to the settled
+       window, and the datasheet shows the settling envelope. In the CI run of commit 2de30a9 it reads -52 to -113 mV over the four benches and three
+       corners.
+     - ``notch``, ``depth_low``, ``depth_top``, ``depth_mid``
+   * - The plan's depth laws miss the multiplier's pole, the summer's path phase, compression, the
+       integrator's finite gain and the extracted core's loop gain, so a model built on them misses
+       the transistors by about 8 dB at slow_cold.
+     - serious
+     - The Verilog-A model carries each term with its parameter from block runs at the corner, and
+       ``model_check`` compares it with a channel transient at the centre of code 15, both
+       extrapolated to a zero time step. In the CI run of commit 2de30a9 the two differ by 0.41, 0.91 and 0.24 dB at tt, slow_cold and
+       fast_hot. The 20 mV depth on each mismatch sample (``depth_small``) runs the same model.
+     - ``model_check`` at every corner
+   * - Every leaf schematic is a grid of devices with labels and no wires.
+     - moderate
+     - Open. The cells are redrawn in later work.
+     - None yet

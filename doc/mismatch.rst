@@ -32,6 +32,7 @@ specification's 12 dB row allows for a 20 mV tone. At slow_cold 11 of the 12 res
 5.3 mV2 on average, where half-LSB centring should leave them on both sides of zero, and at fast_hot
 they average -0.4 mV2. The cause of the bias at slow_cold was not found in this run. An earlier run of
 the same target on commit e0920c8, before the core's links were put in a set order, left residuals of
--25.7 to -3.4 mV2 at slow_cold and -30.1 to +6.2 mV2 at fast_hot. The 20 mV depth itself needs the
-model, which is not built yet, so the target ends with that row not measured and make reports an
-error.
+-25.7 to -3.4 mV2 at slow_cold and -30.1 to +6.2 mV2 at fast_hot. The 20 mV depth itself needed the
+model, which was not built when this run was made, so the target ended with that row not measured
+and make reported an error. ``depth_small`` now runs the model for each sample with
+``model/parameters_CORNER.json``, and ``make mismatch`` has not been run again since.

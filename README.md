@@ -23,34 +23,44 @@ The multiplier, integrator, trim DAC and comparator form the core, `lms_core`. I
 
 The picture is written by `layout/lms_core_png.py` when `make layout` runs.
 
+A Verilog-A model of one channel (`model/pohtra_model.va`, for OpenVAF) carries the loop's terms that set its depth, with its parameters from block runs at each corner, and is held to the transistors within 2 dB by `model_check`. It gives the 20 mV depth of each mismatch sample and the records too long for CI (`model/README.md`). The logic goes through the stock OpenROAD flow on sky130hd (`logic/README.md`).
+
 ## Results
 
-Every figure below comes from one CI run of d11e038 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 26.4 minutes and 177.8 minutes of tool processor time, and ended SIGNOFF OPEN for both configurations: every row that failed is listed in `signoff/pending`, and the planted faults failed their rows. The design is that of 8ff9a0f, whose run gave the same figures but took 33.5 and 225.6 minutes (`doc/design_notes.rst`, CI time).
+Every figure below comes from one CI run of 2de30a9 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 35.2 minutes and 213.0 minutes of tool processor time. The channel's configuration ended SIGNOFF PASS, with its three planted faults caught. The core's configuration caught its planted fault and ended SIGNOFF FAIL on its one row, which its bench meets with the extracted core but which signoff holds to the schematic, because the bench biases the core from `bias_gm`, which is not drawn (listed in `signoff/pending` since that run).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.0 | 28.2 | 32.0 |
+| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.05 | 28.17 | 32.09 |
 | Lowest code centre | at most 12 MHz | 8.17 | 6.55 | 10.02 |
 | Highest code centre | at least 56 MHz | 71.65 | 57.47 | 87.81 |
 | Largest gap between centres | at most 2.6 MHz | 2.055 | 1.646 | 2.523 |
-| Depth at the lowest code centre, extracted core | at least 20 dB | 31.9 | 29.9 | 34.6 |
-| Depth at the top code centre, extracted core | at least 20 dB | 27.9 | 26.2 | 29.8 |
-| Depth midway between the two lowest centres | at least 13 dB | 13.89 | 13.51 | 14.71 |
+| Depth at the lowest code centre, extracted core | at least 20 dB | 31.92 | 29.87 | 34.58 |
+| Depth at the top code centre, extracted core | at least 20 dB | 27.93 | 26.21 | 29.80 |
+| Depth midway between the two lowest centres | at least 13 dB | 13.88 | 13.46 | 14.72 |
+| Depth of a 20 mV tone, 12 mismatch samples, model with each sample's residual | at least 12 dB | 23.50 to 41.50 | | |
 | Settling at the lowest code | at most 2 us | 0.43 | 0.41 | 0.53 |
-| Settling at the top code | at most 2 us | 0.55 | 0.60 | 0.41 |
+| Settling at the top code | at most 2 us | 0.53 | 0.60 | 0.41 |
 | Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.16 | -0.36 | -0.07 |
 | Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.41 | +0.39 | +0.35 |
 | Supply current at the top code | at most 7 mA (tt) | 6.56 | | |
-| Bias start-up, slowest line, three starts | at most 20 us | 5.02 | 5.81 | 3.90 |
-| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 271 | 206 | 281 |
+| Bias start-up, slowest line, three starts | at most 20 us | 4.66 | 5.29 | 3.69 |
 | Least phase margin, every loop | at least 45 deg | 62.5 | 63.8 | 55.5 |
+| Model against transistors, settled depth at code 15, 100 mV | at most 2 dB | 0.41 | 0.91 | 0.24 |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
+| Logic setup and hold slack (slow and fast corners, 5 % derate), route violations | at least 0 ns, 0 | 9.975 ns, 0.104 ns, 0 | | |
+| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 271 | 206 | 281 |
+| Depth at the centre of code 15, 100 mV | stretch, at least 30 dB (tt) | 30.05 | | |
 
-The 20 mV depth on the mismatch samples and the model's agreement need the Verilog-A model, and the logic's slack and routing need its flow. Neither is built yet, and `signoff/pending` lists them with the project's own open items. The margins the design aims at (25 dB of depth at every corner, 1 % on each centre row, 0.3 dB on the passband) are reached: the least are 26.2 dB (top code at slow_cold), 2.6 % (top centre at slow_cold), 3.0 % (largest gap at fast_hot) and 0.59 dB (highest passband gain at tt). The stretch depth of 30 dB at typical is missed by 0.01 dB (29.99). The loop offset over 12 mismatch samples at tt, in the same run, is -129.1 to +159.5 mV2 before trim and -7.5 to +9.6 mV2 after it. `make mismatch` gives the spread at slow_cold and fast_hot on the same design (`doc/mismatch.rst`), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed.
+The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 37.05, 33.43 and 40.51 dB at the centre of code 15, where the same channel at a sixteenth of the period reads 29.3 dB at tt (`doc/design_notes.rst`, "Depth limited by the simulation step"). The model, with its parameters from block runs at each corner, reads 36.64, 32.52 and 40.75 dB.
+
+The loop offset over 12 mismatch samples at tt, in the same run, is -129.7 to +160.1 mV2 before trim and -7.5 to +9.6 mV2 after it, with trim codes 26 to 37 and the multiplier's gain 294 to 461 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -52 to -113 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed. The datasheet (`doc/datasheet.rst`) gathers these figures with the sequencing and the known limits.
+
+The CI run does not meet the 25 minutes and 150 processor-minutes aimed at. Its longest benches are `depth_top` (13.5 to 20.1 minutes at each corner) and `notch` (10.5 to 14.2), because ngspice holds its step cap over the whole of a run and the depth figures need a sixteenth of the tone period wherever the tone is on (`doc/design_notes.rst`, CI time).
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
-The spectrum below is the output of the tt `notch` record of the same CI run (schematic blocks, extracted core), with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `python3 -m pohtra.post depth ... --plot` (the same plot that `make main` writes). With the loop settled the third harmonic of the tone, near 116 MHz, reads -52.1 dBV, 27.4 dB above its level with the notch disabled (-79.5 dBV) and 2.3 dB under the residual tone (-49.8 dBV), read from the same spectra. Its cause was not examined, and no row of the specification measures it.
+The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone, near 116 MHz, reads -52.2 dBV, 32.1 dB under the input tone and 2.4 dB under the residual tone (-49.8 dBV). It comes from the summer's band-pass pair, which has no degeneration, and no row of the specification bounds it.
 
 ![Output spectrum at tt, code 15](doc/notch_spectrum_tt.png)
 
@@ -72,11 +82,16 @@ Runs that no row names, and sweeps too long for CI, are make targets. Their resu
 | `make layout` | Draws `lms_core` in Magic into `build/layout/` and writes `doc/lms_core_layout.png` |
 | `make crossed` | The shortest bench of each block at four crossings of the supply, temperature and process ranges (`benches/crossed.toml`) |
 | `make mismatch` | The core's 12 mismatch samples at slow_cold and fast_hot |
-| `make step_check` | `depth_low` as CI runs it and with the time step held from the start |
+| `make step_check` | `depth_low` at tt with the time step CI uses and with half of it |
 | `make gated` | The notch gated one symbol in three |
 | `make gm_unit` | gm of one unit transconductor against amplitude |
+| `make flow` | pohtra_ctrl through the stock OpenROAD flow on sky130hd into `build/flow/` (`logic/README.md`) |
+| `make model` | Compiles the Verilog-A model into `build/model/` |
+| `make model_records` | The model's records at tt: depth against frequency over codes 15 and 16, depth against amplitude from 5 to 200 mV, and the calibration through the logic with a 100 mV tone present (`model/README.md`) |
+| `make model_parameters` | The model's parameters at the three corners from block runs, into `model/parameters_CORNER.json`, which `depth_small` reads |
+| `make plots` | The datasheet's plots in `doc/`, from the run folders of a `signoff run` (`RUN=build/signoff/pohtra` by default) and the model's frequency record |
 
-The project needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+The project needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -85,11 +100,12 @@ The project needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and th
 | `cells/` | Leaf cells as xschem schematics: bias_gm, gm_cell, slice_load, cmfb, incouple, summer, multiplier, integrator, trim_dac, comparator |
 | `spice/` | Levels above, hand-written SPICE: biquad, lms_core, pohtra |
 | `layout/` | The Magic script that draws lms_core, and its picture script |
-| `logic/` | pohtra_ctrl in SystemVerilog, its testbenches and the d_cosim wrapper (see `logic/README.md`) |
-| `benches/` | ngspice benches and the transient bench script |
-| `pohtra/` | Python measurement code (depth, settling, centres, passband, start-up, spectrum plot) |
+| `logic/` | pohtra_ctrl in SystemVerilog, its testbenches, the d_cosim wrapper and its OpenROAD flow (see `logic/README.md`) |
+| `model/` | The Verilog-A model of one channel, its wrapper, its parameters at the three corners and its records' configuration (see `model/README.md`) |
+| `benches/` | ngspice benches, the transient bench script and `model_check` |
+| `pohtra/` | Python measurement code (depth, settling, centres, passband, start-up, spectrum plot), the model's block runs and the datasheet's plots |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `tests/` | Tests of the measurement code, their cases, and the planted faults |
-| `doc/` | Design review table and design notes |
+| `doc/` | Datasheet, design review table and design notes |
 
 Built netlists, run folders and waveforms stay in `build/` and are not committed.

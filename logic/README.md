@@ -97,3 +97,34 @@ The model in the self-checking testbench integrates offset + (trim - 32) - trim_
 The reset test samples every output 1 ns after rst_n falls and then in the middle of each clock, through the start delay, the first calibration and 40 more clocks. It counts each output bit that was ever x or z.
 
 `tests/faults/sar_wrong_decision.patch` is a deliberate test bug for the self-checking testbench. Applied to a copy with `patch -p1`, it makes the SAR keep a bit on the wrong comparator decision.
+## Physical flow
+
+`python3 logic/run_flow.py [WORK]` (or `make flow`) runs `logic/flow/run.sh`. That script takes pohtra_ctrl through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (synthesis, floorplan, placement, clock tree, routing and the flow's final report) and then times the routed design in a fresh OpenROAD session. The work folder is `$SIGNOFF_DIR` under signoff and `build/flow/` otherwise. The command prints `setup_slack_ns`, `hold_slack_ns` (each the worse of the two corners, with the 5 % derate) and `route_violations` (from the detailed router's report, which must agree with its log). It prints no figure and exits non-zero when a tool is missing, the flow fails, or a report or a line it reads is missing or cannot be parsed. The timing session also stops when the SDC leaves any port except rst_n without a delay, because the timer only warns about a name that matches nothing.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) | The flow repairs both corners. The kit has no view at 1.98 V |
+| Derate | 5 %, early and late, in the SDC | The flow repairs against it |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `post_cts.tcl` | Port budgets count from the registers' mean clock arrival, which exists only after the tree is built, so the SDC is sourced again and timing is repaired there |
+| HOLD_SLACK_MARGIN | 0.1 ns | Hold margin at the fast corner |
+| SYNTH_ARGS | -noabc | Without it adders on sky130hd become slow ripple chains |
+| OR_SEED | 7 | The router's only seed, fixed so that runs repeat |
+| NUM_CORES, TMPDIR | 2, /tmp | yosys-abc needs a temporary folder it can write |
+
+| Port | Budget from the mean clock arrival |
+|---|---|
+| clk | 30.30 ns (33 MHz) |
+| code, notch_req, cal_req | input at most 10 ns, at least 0 |
+| cmp_out | input at most 15 ns, at least 0 |
+| outputs | output at most 10 ns, at least 0, 50 fF each |
+| rst_n | at most 10 ns, ignoring clock latency, no hold check |
+
+In the CI run of commit 2de30a9 the flow gave the figures below, in 176 s of wall time and 234 s of
+processor time on two cores, beside the analog benches.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Setup slack | 9.975 ns (fast corner, set by the rst_n bound; the worst register path, cmp_out to trim[4], had 13.26 ns at the slow corner in a `signoff sim` run of logic_flow on the same RTL) | at least 0 |
+| Hold slack | 0.104 ns (fast corner) | at least 0 |
+| Route violations | 0 | 0 |
+| Cells | 509, 105 of them tap cells, 4,417 um2 of cells on a 9,037 um2 die | |
