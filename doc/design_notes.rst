@@ -143,7 +143,8 @@ calibration starts after 16 clocks with its gain read by rms at sixteen steps a 
 are ``signoff sim`` runs at tt of the design of 8df2f8c before and after each change.
 
 The CI run of commit 2de30a9 on a clean clone, with nothing else running, took 35.2 minutes and
-213.0 processor-minutes, over the 25 and 150 aimed at. The channel's benches took these minutes at
+213.0 processor-minutes, and that of commit aed4526, which changes documents and the pending list
+only, 31.8 and 195.1 with the same figures, both over the 25 and 150 aimed at. The channel's benches took these minutes at
 tt, slow_cold and fast_hot, read from the times of their run folders' files:
 
 .. list-table::

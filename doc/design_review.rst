@@ -231,8 +231,8 @@ the channel at tt. The cases below held for that design. Figures in the fix colu
        ``current`` and ``noise`` settle for 2 and 2.5 us, the start-up ramps end at 2.5 us, and the
        core's calibration starts after 16 clocks. ngspice holds its step cap over the whole run, and
        the depth figures need a sixteenth of the tone period wherever the tone is on, so the parts
-       without a tone cannot be made cheap (design notes). The CI run of commit 2de30a9 took 35.2 minutes and 213.0 processor-minutes, so the case stays
-       open with those figures.
+       without a tone cannot be made cheap (design notes). The CI runs of commits 2de30a9 and aed4526 took 35.2 and 31.8 minutes and 213.0 and 195.1
+       processor-minutes, so the case stays open with those figures.
      - The CI run's own printed times; ``make step_check``
    * - With the loop settled, the output's third harmonic is 27 dB above its level with the notch
        disabled, from the summer's undegenerated band-pass pair.

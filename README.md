@@ -27,7 +27,7 @@ A Verilog-A model of one channel (`model/pohtra_model.va`, for OpenVAF) carries 
 
 ## Results
 
-Every figure below comes from one CI run of 2de30a9 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 35.2 minutes and 213.0 minutes of tool processor time. The channel's configuration ended SIGNOFF PASS, with its three planted faults caught. The core's configuration caught its planted fault and ended SIGNOFF FAIL on its one row, which its bench meets with the extracted core but which signoff holds to the schematic, because the bench biases the core from `bias_gm`, which is not drawn (listed in `signoff/pending` since that run).
+Every figure below comes from one CI run of 2de30a9 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 35.2 minutes and 213.0 minutes of tool processor time, and a second run on aed4526, which changes documents and the pending list only, gave the same figures in 31.8 and 195.1 minutes. The channel's configuration ended SIGNOFF PASS, with its three planted faults caught. The core's configuration caught its planted fault and ended SIGNOFF FAIL on its one row, which its bench meets with the extracted core but which signoff holds to the schematic, because the bench biases the core from `bias_gm`, which is not drawn (listed in `signoff/pending` since that run).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
