@@ -7,8 +7,8 @@ Description
 pohtra is a tunable notch filter for the I/Q baseband of a multi-band OFDM ultra-wideband receiver,
 on SKY130 at 1.8 V. It removes one narrowband interferer that lies between 12 and 56 MHz after
 downconversion, and passes the rest of the 264 MHz baseband within 1 dB. The receiver places two
-identical channels, one on I and one on Q, between its low-pass filter and its VGA, and drives both
-from one copy of the logic or from two.
+identical channels, one on I and one on Q, between its low-pass filter and its VGA, each with its
+own copy of the logic, because each channel trims its own offset.
 
 Each channel subtracts a band-pass copy of its input from the input itself. The band-pass path is a
 fully differential OTA-C biquad with Q near 0.8, tuned by a 5-bit thermometer bank of unit
@@ -130,7 +130,7 @@ Operating conditions
    * - Load
      - 0.25 pF on each output (the next stage)
    * - Interferer
-     - 20 to 200 mV peak at the source, 12 to 56 MHz
+     - 20 to 100 mV peak at the source for the characteristics below, 12 to 56 MHz
    * - Clock
      - 33 MHz, from the receiver
 
