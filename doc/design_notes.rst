@@ -358,6 +358,22 @@ integrator's 0.4 V linear range within the 300 ns window of the offset measureme
 stopped without a figure, which a fault run counts as no catch. The measurement now reads the drift
 over 30, 100 and 300 ns and takes the longest window that stays within the linear range.
 
+Model integrator without rails
+------------------------------
+
+The model's integrator was linear without bound. With the trim DAC's sign reversed, the 870 mV2 left
+after the search drove vatt far past its range, the band-pass gain law was extrapolated with it, and
+``depth_small`` printed -207 dB for that sample (patched clone, tt, nominal sample). The integrator
+now runs into a clamp beyond 0.5 V, as the transistors run into their rails, and the same sample
+reads 6.5 dB.
+
+Parameter table read as figures
+-------------------------------
+
+``model_check`` printed its parameter table to stderr as lines of the form ``name = value``, and
+signoff took those lines as figures, among them ``corner=none``. The table now leaves out the equals
+sign, so only the bench's own figures are printed in that form.
+
 Centre gain of the biquad over corners
 --------------------------------------
 
