@@ -1,5 +1,6 @@
 import argparse
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -107,11 +108,23 @@ def calibration(parameters, out):
     print(f"depth_db = {result.depth_db:.4f}")
 
 
+def source_commit():
+    """The commit of the tree that the block runs simulate, and whether it held changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
 def parameters_record(parameters, out):
     """The parameters at the corner, kept in model/ for depth_small's mismatch samples."""
     path = ROOT / "model" / f"parameters_{parameters.corner}.json"
-    parameters.save(path, f"made by make model_parameters (pohtra.model_records parameters) at {parameters.corner}, "
-                          f"block runs at code {CODE}")
+    parameters.save(path, f"made by make model_parameters (pohtra.model_records parameters) at {parameters.corner} "
+                          f"on {source_commit()}, block runs at code {CODE}")
     note(f"wrote {path}")
 
 

@@ -189,14 +189,7 @@ def plot_settling(runs, output, periods=2):
 
 def read_depths(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path.name}: not a text file") from None
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path.name}: ends inside a row, the file is truncated")
+    text = wave.read_text(path)
 
     rows = list(csv.reader(text.splitlines()))
     if not rows or [name.strip() for name in rows[0]] != CSV_HEADER:

@@ -43,7 +43,8 @@ class Record:
         return values
 
 
-def read(path):
+def read_text(path):
+    """The whole text of a record, which must end with a newline."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -55,6 +56,12 @@ def read(path):
     # ngspice ends every row with a newline, which a file cut inside a row lacks
     if not text.endswith("\n"):
         raise MeasureError(f"{path.name}: ends inside a row, the file is truncated")
+    return text
+
+
+def read(path):
+    path = Path(path)
+    text = read_text(path)
     lines = text.splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
