@@ -337,7 +337,8 @@ Because ngspice holds the step from the start of the run, the 34 us of ``notch``
 were simulated at 1.6 ns steps. With the step capped at 10 ns, and the error control left to hold
 the step while the tone is on, ``notch`` at tt took 10,196 time points instead of 27,465, but the
 error control then allowed steps longer than a sixteenth of the tone period and the depth fell from
-30.00 to 28.10 dB. The cap was put back to a sixteenth of the period. ngspice takes one cap for a
+30.00 to 28.10 dB (``signoff sim`` at tt on the design of commit 8df2f8c, schematic blocks and
+extracted core). The cap was put back to a sixteenth of the period. ngspice takes one cap for a
 whole run, and the logic's state in Icarus cannot be carried into a second run, so the parts without
 a tone cannot be simulated at a longer step.
 
@@ -347,13 +348,15 @@ Device bypass
 ngspice's device bypass (``option bypass=1``) skips the evaluation of a device whose terminal
 voltages have not moved, which suits the trim DAC's units. It made the core's calibration run about
 a third faster with the same trim code, but ``depth_low`` at tt then read 0.55 dB over 14,107 time
-points, against 31.93 dB without it, so it is not used.
+points, against 31.93 dB without it (``signoff sim`` at tt on the design of commit 8df2f8c,
+schematic blocks and extracted core), so it is not used.
 
 Offset measurement out of the integrator's range
 ------------------------------------------------
 
 With the trim DAC's outputs reversed (the planted fault), the search ends at code 63 and leaves
-about 870 mV2 of loop offset (``depth_small`` at tt, nominal sample). vatt then leaves the
+about 870 mV2 of loop offset (``depth_small`` at tt, nominal sample, extracted core, in a patched
+clone of commit 2296b1d). vatt then leaves the
 integrator's 0.4 V linear range within the 300 ns window of the offset measurement, and the bench
 stopped without a figure, which a fault run counts as no catch. The measurement now reads the drift
 over 30, 100 and 300 ns and takes the longest window that stays within the linear range.
@@ -363,9 +366,9 @@ Model integrator without rails
 
 The model's integrator was linear without bound. With the trim DAC's sign reversed, the 870 mV2 left
 after the search drove vatt far past its range, the band-pass gain law was extrapolated with it, and
-``depth_small`` printed -207 dB for that sample (patched clone, tt, nominal sample). The integrator
-now runs into a clamp beyond 0.5 V, as the transistors run into their rails, and the same sample
-reads 6.5 dB.
+``depth_small`` printed -207 dB for that sample (model, patched clone of commit 2296b1d, tt, nominal
+sample). The integrator now runs into a clamp beyond 0.5 V, as the transistors run into their
+rails, and the same sample reads 6.5 dB (the same clone with the model of commit 2de30a9).
 
 Parameter table read as figures
 -------------------------------
