@@ -90,6 +90,11 @@ model_records: model_frequency model_amplitude model_calibration
 model_parameters: all
 	signoff sim model/records.toml model_parameters --corner tt,slow_cold,fast_hot --out build/model/model_parameters
 
+# the levels bias_gm hands the drawn core, for the core's own bench, at the three corners
+.PHONY: core_bias
+core_bias: all
+	signoff sim model/records.toml core_bias --corner tt,slow_cold,fast_hot --out build/model/core_bias
+
 # the datasheet's plots, from the run folders of a signoff run (RUN) and the model's frequency record
 RUN ?= build/signoff/pohtra
 CORNERS := tt slow_cold fast_hot

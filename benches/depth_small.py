@@ -1,3 +1,5 @@
+import argparse
+import json
 import os
 import re
 import sys
@@ -38,16 +40,28 @@ def head(title):
     return lines + latch_nodeset("xdut")
 
 
-def core():
-    """lms_core biased from bias_gm at the corner, with the source impedances of the channel.
+def bias_file(corner):
+    return ROOT / "model" / f"core_bias_{corner}.json"
+
+
+def bias_lines(pins):
+    """The core's bias: bias_gm at the corner, or with pins, sources at the levels bias_gm gives there."""
+    if pins is None:
+        return ["xbias vdd 0 vbn vcm vatt_cm ibias isum bias_gm",
+                "xdsum isum isum 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+    return [f"iibias vdd ibias dc {pins['ibias_a']:.6e}", f"vvcm vcm 0 dc {pins['vcm_v']:.6f}",
+            f"vvatt_cm vatt_cm 0 dc {pins['vatt_cm_v']:.6f}"]
+
+
+def core(pins=None):
+    """lms_core biased as bias_lines says, with the source impedances of the channel.
 
     Every deck of one sample must list the same kit devices in the same order, because the mismatch
     draws follow the order of the instances.
     """
     return [
         "vsup vdd 0 {vdd}",
-        "xbias vdd 0 vbn vcm vatt_cm ibias isum bias_gm",
-        "xdsum isum isum 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ] + bias_lines(pins) + [
         "",
         "* bp from the biquad, out from the summer",
         f"bbp_p bps_p 0 v = v(vcm) + 0.5*v(ab)*sin(2*pi*{TONE_HZ:.6e}*time)",
@@ -89,7 +103,7 @@ def linear(name, values):
             raise BenchError(f"{name}: vatt reached {value * 1e3:.0f} mV, outside the linear range of the integrator")
 
 
-def gain():
+def gain(pins):
     """Conversion gain in uA/V2 from the slopes of vatt with the product positive, then negative."""
     release = 450e-9
     start = release + SETTLE
@@ -101,7 +115,7 @@ def gain():
     reset = step(0, HIGH, 0) + step(HIGH, 0, release) + step(0, HIGH, flip) + step(HIGH, 0, release_2)
 
     # the out tone flips its sign at a zero crossing
-    lines = head("lms_core conversion gain") + core() + [
+    lines = head("lms_core conversion gain") + core(pins) + [
         f"vab ab 0 dc {TONE}",
         f"vao ao 0 {pwl(step(TONE, -TONE, flip))}",
         f"vreset int_reset 0 {pwl(reset)}",
@@ -135,14 +149,14 @@ def gain():
     return value
 
 
-def offset_current(name, code):
+def offset_current(name, code, pins):
     """Integrator current in A with the multiplier inputs shorted by cal_zero, from a reset integrator."""
     release = 1e-6
     start = release + SETTLE
     stop = start + WINDOW
     bits = [f"vtr{bit} trim{bit} 0 {pwl(step(HIGH if bit == 5 else 0, HIGH if code >> bit & 1 else 0, 10e-9))}"
             for bit in range(5, -1, -1)]
-    lines = head(f"lms_core offset at trim {code:06b}") + core() + [
+    lines = head(f"lms_core offset at trim {code:06b}") + core(pins) + [
         "vab ab 0 dc 0", "vao ao 0 dc 0",
         f"vreset int_reset 0 {pwl(step(0, HIGH, 0) + step(HIGH, 0, release))}",
         "vhold lms_hold 0 dc 0", "vhalf trim_half 0 dc 0", "vclk cmp_clk 0 dc 0",
@@ -175,7 +189,7 @@ def offset_current(name, code):
     return C_INT * (end - found["drift_start"]) / span
 
 
-def calibrate():
+def calibrate(pins):
     """The logic's own calibration through d_cosim, from the release of rst_n; returns the final trim code."""
     if "SIGNOFF_VDD" not in os.environ:
         raise BenchError("SIGNOFF_VDD is not set: run this through signoff")
@@ -185,7 +199,7 @@ def calibrate():
     read = reset_at + (CAL_CLOCKS + 4) * period
     stop = read + period
     therm = " ".join(f"therm{k}" for k in range(31))
-    lines = head("lms_core calibration by the logic") + core() + [
+    lines = head("lms_core calibration by the logic") + core(pins) + [
         "vab ab 0 dc 0", "vao ao 0 dc 0",
         f"vclk clk 0 sin({{vdd/2}} {{vdd/2}} {CLOCK:.6e} 0 0 -90)",
         f"vrst rst_n 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 1e-9:.6e} {{vdd}})",
@@ -226,10 +240,7 @@ def weak_tone(conversion, residual):
     model_parameters, because repeating them for every sample would cost about 1.5 processor-minutes
     a sample. They hold the biquad and the summer, which set the loop's gain but not its offset.
     """
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise BenchError("SIGNOFF_CORNER is not set: run this through signoff")
-    path = ROOT / "model" / f"parameters_{corner}.json"
+    path = ROOT / "model" / f"parameters_{corner()}.json"
     parameters = model.Parameters.load(path).with_sample(conversion, residual)
     settled = model.settled_depth(parameters, WEAK_TONE, folder=folder(), name="weak_tone")
     print(f"weak tone: model depth {settled.depth_db:.2f} dB with {residual:.2f} mV2 left, "
@@ -237,12 +248,67 @@ def weak_tone(conversion, residual):
     return settled.depth_db
 
 
+def corner():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise BenchError("SIGNOFF_CORNER is not set: run this through signoff")
+    return name
+
+
+def write_bias():
+    """The levels bias_gm hands the drawn core at the corner, kept in model/ for the core's own bench."""
+    from pohtra.model_records import source_commit
+
+    lines = head("bias_gm into lms_core") + [line.replace(" ibias ", " ibias_gm ") if line.startswith("xbias") else line
+                                             for line in core()] + [
+        "vmeas ibias_gm ibias dc 0",
+        "vab ab 0 dc 0", "vao ao 0 dc 0", "vreset int_reset 0 dc {vdd}", "vhold lms_hold 0 dc 0",
+        "vcalz cal_zero 0 dc 0", "vhalf trim_half 0 dc 0", "vclk cmp_clk 0 dc 0", "vtr5 trim5 vdd dc 0",
+    ] + [f"vtr{bit} trim{bit} 0 dc 0" for bit in range(4, -1, -1)] + [
+        ".control", "op", "print i(vmeas) v(vcm) v(vatt_cm)", ".endc"]
+    text = run("core_bias", lines)
+    found = {}
+    for key, name in (("ibias_a", r"i\(vmeas\)"), ("vcm_v", r"v\(vcm\)"), ("vatt_cm_v", r"v\(vatt_cm\)")):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise BenchError(f"{name} was not printed by the bias run")
+        found[key] = float(match.group(1))
+    levels = {"made_by": f"made by make core_bias (benches/depth_small.py --write-bias) at {corner()} "
+                         f"on {source_commit()}, bias_gm's schematic into the extracted core",
+              "corner": corner()} | found
+    path = bias_file(corner())
+    path.write_text(json.dumps(levels, indent=1) + "\n")
+    print(f"core bias: wrote {path}", file=sys.stderr)
+    print(f"ibias_ua = {found['ibias_a'] * 1e6:.4f}")
+    print(f"vcm_v = {found['vcm_v']:.4f}")
+    print(f"vatt_cm_v = {found['vatt_cm_v']:.4f}")
+
+
+def read_bias():
+    path = bias_file(corner())
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run make core_bias")
+    levels = json.loads(path.read_text())
+    if levels.get("corner") != corner():
+        raise BenchError(f"{path} holds the levels of {levels.get('corner')}, not of {corner()}")
+    return levels
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bias", choices=["bias_gm", "pins"], default="bias_gm",
+                        help="bias the core from bias_gm, or from sources at the levels in model/core_bias_CORNER.json")
+    parser.add_argument("--write-bias", action="store_true", help="write the levels bias_gm gives the core, and stop")
+    arguments = parser.parse_args()
     try:
-        conversion = gain()
-        before = offset_current("offset_before", 0b100000)
-        code = calibrate()
-        after = offset_current("offset_after", code)
+        if arguments.write_bias:
+            write_bias()
+            return 0
+        pins = read_bias() if arguments.bias == "pins" else None
+        conversion = gain(pins)
+        before = offset_current("offset_before", 0b100000, pins)
+        code = calibrate(pins)
+        after = offset_current("offset_after", code, pins)
         residual = 1e12 * after / conversion
         weak = weak_tone(conversion, residual)
     except (BenchError, model.ModelError, MeasureError) as error:

@@ -32,7 +32,7 @@ def transistors(parameters, code, amplitude, step_fraction):
     release, fall, stop = model.timeline(parameters, amplitude, tone)
     lines = model.stimulus(code, tone, amplitude, release, fall)
     name = f"channel_{step_fraction}"
-    tran.transient(name, lines, stop, 1 / tone / step_fraction, ramp=False)
+    tran.transient(name, lines, [code], stop, 1 / tone / step_fraction, ramp=False)
     return model.read_settled(tran.folder() / f"{name}.txt", tone, release)
 
 

@@ -21,6 +21,8 @@ SEARCH_CLOCKS = 456 + 48 + 3
 PRODUCT = ("pohtra_ctrl.vvp", 660)
 SHORT_START = ("pohtra_ctrl_short.vvp", 48)
 THERM = " ".join(f"therm{k}" for k in range(31))
+# one slice of the biquad's array, its enable the ninth node
+SLICE = re.compile(r"^(x[bs])(\d+) ((?:\S+ ){8})(\S+) (vbn vcmfb_bp vcmfb_lp biquad_slice)$")
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|could not find", re.I | re.M)
 
@@ -44,13 +46,53 @@ def latch_nodeset(core):
     return [f".nodeset v({core}.xcmp{mark}{node})={level}" for mark in (".", "_") for node, level in levels.items()]
 
 
-def head(title):
+def merged_biquad(codes, source=ROOT / "spice/biquad.spice"):
+    """The biquad with its parallel slices merged, for a run whose thermometer takes only the given codes.
+
+    The slices of one group are the same circuit on the same nodes, with enables that move together,
+    so one instance of m equal to their count leaves every node where it was and costs a third of
+    the channel's devices instead of two thirds. The base slices stay a group of their own, because
+    their enable is the supply and not a logic output.
+    """
+    text = Path(source).read_text()
+    groups, lines, shared = {}, [], set()
+    inside = False
+    for line in text.splitlines():
+        inside = line.startswith(".subckt biquad_slice") or (inside and not line.startswith(".ends"))
+        # an instance in a subcircuit called with m needs an m of its own, or ngspice takes the
+        # inherited m for a parameter the inner subcircuit does not declare
+        if inside and line.startswith("x") and " m=" not in line:
+            line += " m=1"
+        found = SLICE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        kind, index, nodes, enable, tail = found.groups()
+        shared.add((nodes, tail))
+        key = ("base",) if kind == "xb" else tuple(int(index) < code for code in codes)
+        if kind == "xs" and enable != f"therm{index}":
+            raise BenchError(f"slice {kind}{index} of {Path(source).name} is enabled by {enable}, not therm{index}")
+        if key not in groups:
+            groups[key] = [f"{kind}{index}", nodes, enable, tail, 0]
+            lines.append(key)
+        groups[key][4] += 1
+    if sum(group[4] for group in groups.values()) != 35 or len(shared) != 1:
+        raise BenchError(f"{Path(source).name} no longer has 35 slices on the same nodes; the merge does not apply")
+    merged = [line if isinstance(line, str) else "{} {}{} {} m={}".format(*groups[line]) for line in lines]
+    path = folder() / f"biquad_{'_'.join(str(code) for code in codes)}.spice"
+    path.write_text("\n".join(merged) + "\n")
+    return path
+
+
+def head(title, codes=None):
+    """Top of a channel deck; with codes, the biquad's slices are merged for a run that takes only those."""
     lines = [f"* {title}"]
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if name not in os.environ:
             raise BenchError(f"{name} is not set: run this through signoff")
         lines.append(f'.include "{os.environ[name]}"')
-    lines += [f'.include "{ROOT}/spice/biquad.spice"', f'.include "{ROOT}/spice/pohtra.spice"',
+    biquad = merged_biquad(codes) if codes else ROOT / "spice/biquad.spice"
+    lines += [f'.include "{biquad}"', f'.include "{ROOT}/spice/pohtra.spice"',
               f'.include "{ROOT}/benches/harness.inc"']
     return lines + latch_nodeset("xdut.xlms")
 
@@ -164,13 +206,14 @@ def static_lines(code, tone_hz, tone=TONE):
     return lines
 
 
-def transient(name, lines, stop, step, ramp, record_from=0.0, divide=1):
+def transient(name, lines, codes, stop, step, ramp, record_from=0.0, divide=1):
     """Run the channel and write its record from record_from on; the logic runs in Icarus through d_cosim.
 
-    The record is resampled to step, and ngspice holds its own step to step / divide over the whole run.
+    codes are those the thermometer takes in the run, in order. The record is resampled to step, and
+    ngspice holds its own step to step / divide over the whole run.
     """
     supply = "vsup vdd 0 pwl(0 0 1u {vdd})" if ramp else "vsup vdd 0 {vdd}"
-    body = head(f"{name} transient") + [supply] + lines
+    body = head(f"{name} transient", codes) + [supply] + lines
     cap = step / divide
     body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n) v(vdd)",
              ".save " + " ".join(f"v(trim{bit})" for bit in range(6)),
@@ -210,7 +253,7 @@ def settled_depth(record, label, tone):
 def supply_current():
     """Mean supply current at the top code with the loop settled on a tone at its centre."""
     tone = find_centres([31])[0]
-    body = head("supply current at the top code") + ["vsup vdd 0 {vdd}"] + static_lines(31, tone)
+    body = head("supply current at the top code", [31]) + ["vsup vdd 0 {vdd}"] + static_lines(31, tone)
     # the loop settles within 0.6 us, so the mean is taken over the fourth half microsecond
     body += [".save i(vsup) v(out_p) v(out_n)", ".control", f"tran {1 / tone / 24:.4e} 2u",
              "meas tran idd avg i(vsup) from=1.5u to=2u", ".endc"]
@@ -224,7 +267,7 @@ def supply_current():
 def input_noise():
     """Input-referred noise from .noise, with vatt held at the value the loop settled to on a code 15 tone."""
     tone = find_centres([15])[0]
-    body = head("settled vatt for the noise run") + ["vsup vdd 0 {vdd}"] + static_lines(15, tone)
+    body = head("settled vatt for the noise run", [15]) + ["vsup vdd 0 {vdd}"] + static_lines(15, tone)
     body += [".save v(xdut.vatt_p) v(xdut.vatt_n)", ".control", f"tran {1 / tone / 24:.4e} 2.5u",
              "meas tran vatt_p avg v(xdut.vatt_p) from=2u to=2.5u", "meas tran vatt_n avg v(xdut.vatt_n) from=2u to=2.5u",
              ".endc"]
@@ -239,7 +282,7 @@ def input_noise():
 
     # the noise run drives the pins from one floating source, and holds vatt where the loop left it
     lines = [line for line in static_lines(15, tone) if not line.startswith(("vsrc", "vnotch"))]
-    body = head("input noise") + ["vsup vdd 0 {vdd}", "vnotch notch_on 0 dc {vdd}"] + lines
+    body = head("input noise", [15]) + ["vsup vdd 0 {vdd}", "vnotch notch_on 0 dc {vdd}"] + lines
     body += ["vcmsrc src_n 0 dc 0.9", "vsig src_p src_n dc 0 ac 1",
              f"vholdp xdut.vatt_p 0 dc {held['vatt_p']:.6f}", f"vholdn xdut.vatt_n 0 dc {held['vatt_n']:.6f}",
              ".options sparse", ".control", "noise v(out_p, out_n) vsig dec 20 1meg 80meg", "setplot noise1",
@@ -296,7 +339,7 @@ def main():
                 edges = [done + 0.2e-6 + 937.5e-9 * symbol + shift for symbol in range(8) for shift in (0, 312.5e-9)]
             lines = logic_lines([(0, code)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
-            record = transient(arguments.bench, lines, stop, 1 / tone / 16, ramp, quiet, divide)
+            record = transient(arguments.bench, lines, [code], stop, 1 / tone / 16, ramp, quiet, divide)
             if arguments.bench == "gated":
                 result = depth.measure(record, window=max(depth.SETTLED_WINDOW, 3 / tone))
                 print(f"gated: depth {result.depth_db:.2f} dB in the last symbol", file=sys.stderr)
@@ -316,7 +359,7 @@ def main():
             edges = [0.05e-6, done + 1.8e-6, second + 0.2e-6, second + 2.0e-6]
             lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image)
             stop = edges[-1] + 0.3e-6 + 4 / tone
-            record = transient("depth_mid", lines, stop, 1 / tone / 16, ramp, quiet, divide)
+            record = transient("depth_mid", lines, [0, 1], stop, 1 / tone / 16, ramp, quiet, divide)
             first = window(record, 0, second, ["vin", "vout", "notch_on", "cal_done", "vatt"])
             last = window(record, second, stop, ["vin", "vout", "notch_on", "vatt"])
             results = [settled_depth(first, "code 0", tone), settled_depth(last, "code 1", tone)]

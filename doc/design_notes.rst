@@ -107,8 +107,8 @@ Simulation time of the transient benches
 ----------------------------------------
 
 A whole-channel transient costs about 30 s of CPU for each microsecond at 40 MHz, and the calibration
-sequence fixes the length of a run at about 40 us. Each transient bench therefore takes 20 to 40
-minutes at one corner. The tone starts 1 us before the search, the time step is held to a sixteenth
+sequence fixes the length of a run at about 40 us. Each transient bench therefore took 20 to 40
+minutes at one corner, before the biquad's slices were merged (see CI time). The tone starts 1 us before the search, the time step is held to a sixteenth
 of the tone period, and the trim DAC's unit cells stay separate instances, because merging them into
 wide devices changed the unit currents through the kit's width dependence and broke the DAC's
 steps. Operating points solved with ``cal_zero`` high or with a trim code other than 100000 make the
@@ -201,7 +201,44 @@ much as the tone itself, and ``depth_top`` keeps its tone through the 14 us sear
 ways to cheapen them were tried and recorded here: a 10 ns step cap outside the tone (the depth fell
 by 1.9 dB), device bypass (the loop failed) and the shorter runs above (kept). With ngspice's one
 step cap a run and the logic's state held in Icarus, the parts without a tone cannot be simulated at
-a longer step, and the 150 processor-minutes are not reached.
+a longer step.
+
+The fourth attempt cut the cost of each step instead. Three quarters of a transient's load time
+went to the devices, and two thirds of the channel's 1480 MOSFETs are the biquad's 35 slices, which
+sit in parallel on the same nodes. Within one run the thermometer takes one code (two in
+``depth_mid``), so the slices fall into at most three groups whose enables move together: the four
+base slices on the supply, the slices on and the slices off. ``benches/tran.py`` writes the
+biquad of each transient with one slice instance for each group, of m equal to its count, from
+``spice/biquad.spice`` itself, and refuses to if a slice has left its own thermometer line or the
+array no longer holds 35 slices on the same nodes. The centres, passband, stability and start-up
+decks keep all 35 slices, so the array's wiring is still checked code by code. On the design of
+this change (``signoff sim`` at the corner named, schematic blocks and extracted core), the merged
+runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slices one by one
+     - Merged
+   * - ``notch`` at tt, depth and settling
+     - 30.054 dB, 0.365 us, 711.6 s of ngspice
+     - 30.087 dB, 0.365 us, 262.9 s
+   * - ``depth_top`` at fast_hot, depth and settling
+     - 29.80 dB, 0.41 us, 20.1 min
+     - 29.805 dB, 0.407 us, 5.2 min
+   * - ``model_check`` at tt, channel depth extrapolated and error
+     - 37.05 dB, 0.41 dB, 4.7 min
+     - 37.047 dB, 0.409 dB, 2.3 min
+
+The ``notch`` runs took the same 27,469 time points within four, and vatt's records differ by at
+most 36 uV. The left column is the CI run of commit 3d519ad (figures) and of commit 2de30a9
+(minutes). ``current`` and ``noise`` use the merged biquad too, the latter with each group's noise
+scaled by its m as ngspice does for parallel devices.
+
+The two sign-off configurations now run at once in ``.ci/run``, each into its own log that is
+printed when it ends, so that the core's runs fill the cores that the channel's longest benches
+leave idle.
 
 Code steps shrinking with the code
 ----------------------------------
@@ -350,6 +387,22 @@ voltages have not moved, which suits the trim DAC's units. It made the core's ca
 a third faster with the same trim code, but ``depth_low`` at tt then read 0.55 dB over 14,107 time
 points, against 31.93 dB without it (``signoff sim`` at tt on the design of commit 8df2f8c,
 schematic blocks and extracted core), so it is not used.
+
+Core row held to the schematic
+------------------------------
+
+The core's own configuration judges the 20 mV depth on the drawn core, but its bench biased the core
+from ``bias_gm``, which is not drawn, so signoff held the row to the schematic although every sample
+met it on the extracted core (23.5 dB least against 12, CI run of 2de30a9). In that configuration
+the bench now holds the core's bias pins with sources: ``ibias`` with the current that ``bias_gm``
+gives the drawn core at the corner, and ``vcm`` and ``vatt_cm`` at its levels there. ``make
+core_bias`` writes those levels to ``model/core_bias_CORNER.json`` from ``bias_gm``'s schematic
+feeding the extracted core (12.41, 8.46 and 18.89 uA into ``ibias`` at tt, slow_cold and fast_hot).
+The channel's configuration keeps ``bias_gm`` in its ``depth_small``, so the bias's own mismatch
+still counts there. Without ``bias_gm``'s devices the core's mismatch draws fall differently, and
+its 12 samples at tt read 21.15 to 39.90 dB with 423 to 442 uA/V2 of gain (``signoff sim`` of the
+core's configuration on the design of this change), where the samples with ``bias_gm`` read 23.50
+to 41.50 dB with 294 to 461 uA/V2, the spread of the gain being the bias's.
 
 Offset measurement out of the integrator's range
 ------------------------------------------------

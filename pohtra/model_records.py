@@ -113,9 +113,9 @@ def source_commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        # the parameter files of the other corners are written by this same target meanwhile
+        # the files of the other corners are written by this same target meanwhile
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                  ":!model/parameters_*.json"], cwd=ROOT, capture_output=True, text=True,
+                                  ":!model/parameters_*.json", ":!model/core_bias_*.json"], cwd=ROOT, capture_output=True, text=True,
                                  check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "a tree outside git"
