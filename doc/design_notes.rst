@@ -212,7 +212,7 @@ biquad of each transient with one slice instance for each group, of m equal to i
 ``spice/biquad.spice`` itself, and refuses to if a slice has left its own thermometer line or the
 array no longer holds 35 slices on the same nodes. The centres, passband, stability and start-up
 decks keep all 35 slices, so the array's wiring is still checked code by code. On the design of
-this change (``signoff sim`` at the corner named, schematic blocks and extracted core), the merged
+commit 87571e1 (``signoff sim`` at the corner named, schematic blocks and extracted core), the merged
 runs read:
 
 .. list-table::
@@ -401,7 +401,7 @@ feeding the extracted core (12.41, 8.46 and 18.89 uA into ``ibias`` at tt, slow_
 The channel's configuration keeps ``bias_gm`` in its ``depth_small``, so the bias's own mismatch
 still counts there. Without ``bias_gm``'s devices the core's mismatch draws fall differently, and
 its 12 samples at tt read 21.15 to 39.90 dB with 423 to 442 uA/V2 of gain (``signoff sim`` of the
-core's configuration on the design of this change), where the samples with ``bias_gm`` read 23.50
+core's configuration on the design of commit 87571e1), where the samples with ``bias_gm`` read 23.50
 to 41.50 dB with 294 to 461 uA/V2, the spread of the gain being the bias's.
 
 Offset measurement out of the integrator's range
