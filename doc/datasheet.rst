@@ -156,7 +156,7 @@ presented, and the receiver may raise cal_req after a code change to repeat the 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of commit 2de30a9 (``.ci/run`` on a clean clone, 8 cores), except
+Every figure comes from the CI run of commit cb40d6c (``.ci/run`` on a clean clone, 8 cores), except
 the zero-step and model depths, which come from ``model_check`` in the same run, and the third
 harmonic, read from that run's ``notch`` record. The source column says what was simulated: T for
 transistor schematics of the channel's blocks, X for the drawn core's extracted netlist
@@ -178,9 +178,9 @@ the transient depths are lower bounds set by the simulator's step (Known limits)
      - Source
    * - Depth at the centre of code 15
      - 100 mV peak, after calibration
-     - 30.05
-     - 28.17
-     - 32.09
+     - 30.09
+     - 28.22
+     - 32.11
      - dB
      - T
    * - Depth at the centre of code 0
@@ -192,7 +192,7 @@ the transient depths are lower bounds set by the simulator's step (Known limits)
      - T, X
    * - Depth at the centre of code 31
      - 100 mV peak, tone present through calibration
-     - 27.93
+     - 27.94
      - 26.21
      - 29.80
      - dB
@@ -221,6 +221,13 @@ the transient depths are lower bounds set by the simulator's step (Known limits)
    * - Depth of a 20 mV tone
      - 12 mismatch samples, after calibration, least
      - 23.50
+     - 
+     - 
+     - dB
+     - M, X
+   * - Depth of a 20 mV tone, core alone
+     - as above, bias pins held at bias_gm's levels
+     - 21.15
      - 
      - 
      - dB
@@ -342,7 +349,7 @@ Plots
 -----
 
 The plots are written by ``make plots`` (``pohtra/plots.py`` and ``pohtra/spectrum.py``) from the
-run folders of the CI run of commit 2de30a9, except the depth against frequency, which comes from
+run folders of the CI run of commit cb40d6c, except the depth against frequency, which comes from
 ``make model_frequency`` at tt on commit af9322b, and the layout, which ``make layout`` draws.
 
 .. figure:: notch_spectrum_tt.png
@@ -389,8 +396,8 @@ following limits are known, and each is listed where it is tracked.
   1.81 us, near the 2 us limit, because of a drift from the integrator's integral node after the
   hold is released (``signoff sim`` on commit 50adca2).
 - With the loop settled on a 100 mV tone at the centre of code 15 at tt, the output's third harmonic
-  reads -52.1 dBV, 27.4 dB above its level with the notch disabled and 2.3 dB under the residual
-  tone (the ``notch`` record of the CI run of d11e038, schematic blocks and extracted core). It is
+  reads -52.4 dBV, 33.6 dB above its level with the notch disabled and 2.5 dB under the residual
+  tone (the ``notch`` record of the CI run of cb40d6c, schematic blocks and extracted core). It is
   made by the summer's band-pass pair, which has no degeneration, and no row of the specification
   bounds it.
 - The loop's gain falls with the square of the interferer's amplitude. The model gives 19.4 dB of

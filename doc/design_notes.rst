@@ -240,6 +240,18 @@ The two sign-off configurations now run at once in ``.ci/run``, each into its ow
 printed when it ends, so that the core's runs fill the cores that the channel's longest benches
 leave idle.
 
+The CI run of commit cb40d6c on a clean clone, with nothing else running, took 22.9 minutes and
+132.8 processor-minutes, with both configurations at SIGNOFF PASS. The channel's rows took 925 s
+and its faults 403 s, the trim fault's 12 samples running two at a time, and the core's
+configuration spent 357 s on its row alongside the channel's rows. ``depth_small`` is now the
+largest cost, about 55 s a sample and 36 processor-minutes over its three runs of 12 samples, two
+thirds of it in the logic's calibration through d_cosim: each of the logic's 29 output edges in a
+calibration costs about 35 short steps, and the sine clock needs the 10 ns step cap, since a 30 ns
+cap lost the clock's edges and the calibration never ended. A clock made in the event domain
+(``d_osc``) needed as many steps and made the Icarus shim report time reversals, so it is not used.
+These step counts come from ngspice runs of the calibration deck of the core's configuration at tt,
+sample 1, on the design of commit 87571e1.
+
 Code steps shrinking with the code
 ----------------------------------
 

@@ -152,7 +152,10 @@ the bench named, on the schematic, unless they say otherwise.
      - ``stability``, ``centres`` at slow_cold
    * - The core benches biased ``lms_core`` with fixed currents and voltages.
      - moderate
-     - ``depth_small`` and ``lms_core_check`` bias the core from ``bias_gm`` at the corner.
+     - ``depth_small`` and ``lms_core_check`` bias the core from ``bias_gm`` at the corner. Since
+       commit 87571e1 the core's own configuration holds the core's bias pins at the current and
+       levels that ``bias_gm`` gives it at each corner (``make core_bias``), so that its row is judged
+       on the drawn core alone, and the channel's configuration keeps ``bias_gm``.
      - ``depth_small``
    * - The noise figure was ngspice's input-referred density through the notched gain.
      - moderate
@@ -226,14 +229,16 @@ the channel at tt. The cases below held for that design. Figures in the fix colu
    * - CI's cost depends on the machine: 26.4 and 177.8 processor-minutes on one 8-core machine and
        36.2 and 247.9 on another, before the model, ``model_check`` and the logic flow were added.
      - serious
-     - Not met. ``notch`` starts its tone 1 us before cal_zero falls, the depth benches start from a
-       1.45 us delay, ``depth_mid`` holds each code for 1.8 us, ``centres`` sweeps near each code,
-       ``current`` and ``noise`` settle for 2 and 2.5 us, the start-up ramps end at 2.5 us, and the
-       core's calibration starts after 16 clocks. ngspice holds its step cap over the whole run, and
-       the depth figures need a sixteenth of the tone period wherever the tone is on, so the parts
-       without a tone cannot be made cheap (design notes). The CI runs of commits 2de30a9 and aed4526 took 35.2 and 31.8 minutes and 213.0 and 195.1
-       processor-minutes, so the case stays open with those figures.
-     - The CI run's own printed times; ``make step_check``
+     - Met on this machine. ``notch`` starts its tone 1 us before cal_zero falls, the depth benches
+       start from a 1.45 us delay, ``depth_mid`` holds each code for 1.8 us, ``centres`` sweeps near
+       each code, ``current`` and ``noise`` settle for 2 and 2.5 us, the start-up ramps end at 2.5 us,
+       and the core's calibration starts after 16 clocks. These left the CI runs of commits 2de30a9
+       and aed4526 at 35.2 and 31.8 minutes and 213.0 and 195.1 processor-minutes. The transient
+       benches then merged the biquad's parallel slices by their enables (``notch`` 30.054 against
+       30.087 dB at tt in 37 % of the time), and the two configurations run at once. The CI run of
+       commit cb40d6c took 22.9 minutes and 132.8 processor-minutes. On a machine 37 % slower, as
+       the one above, that would be about 31 minutes and 182 processor-minutes.
+     - The CI run's own printed times; ``make step_check``; the tests of the slice merge
    * - With the loop settled, the output's third harmonic is 27 dB above its level with the notch
        disabled, from the summer's undegenerated band-pass pair.
      - serious

@@ -27,18 +27,19 @@ A Verilog-A model of one channel (`model/pohtra_model.va`, for OpenVAF) carries 
 
 ## Results
 
-Every figure below comes from one CI run of 2de30a9 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 35.2 minutes and 213.0 minutes of tool processor time, and a second run on aed4526, which changes documents and the pending list only, gave the same figures in 31.8 and 195.1 minutes. The channel's configuration ended SIGNOFF PASS, with its three planted faults caught. The core's configuration caught its planted fault and ended SIGNOFF FAIL on its one row, which its bench meets with the extracted core but which signoff holds to the schematic, because the bench biases the core from `bias_gm`, which is not drawn (listed in `signoff/pending` since that run).
+Every figure below comes from one CI run of cb40d6c (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 22.9 minutes and 132.8 minutes of tool processor time. The channel's configuration ended SIGNOFF PASS with its three planted faults caught, and the core's configuration ended SIGNOFF PASS with its planted fault caught.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.05 | 28.17 | 32.09 |
+| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.09 | 28.22 | 32.11 |
 | Lowest code centre | at most 12 MHz | 8.17 | 6.55 | 10.02 |
 | Highest code centre | at least 56 MHz | 71.65 | 57.47 | 87.81 |
 | Largest gap between centres | at most 2.6 MHz | 2.055 | 1.646 | 2.523 |
 | Depth at the lowest code centre, extracted core | at least 20 dB | 31.92 | 29.87 | 34.58 |
-| Depth at the top code centre, extracted core | at least 20 dB | 27.93 | 26.21 | 29.80 |
+| Depth at the top code centre, extracted core | at least 20 dB | 27.94 | 26.21 | 29.80 |
 | Depth midway between the two lowest centres | at least 13 dB | 13.88 | 13.46 | 14.72 |
 | Depth of a 20 mV tone, 12 mismatch samples, model with each sample's residual | at least 12 dB | 23.50 to 41.50 | | |
+| The same on the core's own configuration, bias pins held at `bias_gm`'s levels | at least 12 dB | 21.15 to 39.90 | | |
 | Settling at the lowest code | at most 2 us | 0.43 | 0.41 | 0.53 |
 | Settling at the top code | at most 2 us | 0.53 | 0.60 | 0.41 |
 | Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.16 | -0.36 | -0.07 |
@@ -50,17 +51,17 @@ Every figure below comes from one CI run of 2de30a9 (`.ci/run`, whole, on a clea
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
 | Logic setup and hold slack (slow and fast corners, 5 % derate), route violations | at least 0 ns, 0 | 9.975 ns, 0.104 ns, 0 | | |
 | Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 271 | 206 | 281 |
-| Depth at the centre of code 15, 100 mV | stretch, at least 30 dB (tt) | 30.05 | | |
+| Depth at the centre of code 15, 100 mV | stretch, at least 30 dB (tt) | 30.09 | | |
 
 The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 37.05, 33.43 and 40.51 dB at the centre of code 15, where the same channel at a sixteenth of the period reads 29.3 dB at tt (`doc/design_notes.rst`, "Depth limited by the simulation step"). The model, with its parameters from block runs at each corner, reads 36.64, 32.52 and 40.75 dB.
 
-The loop offset over 12 mismatch samples at tt, in the same run, is -129.7 to +160.1 mV2 before trim and -7.5 to +9.6 mV2 after it, with trim codes 26 to 37 and the multiplier's gain 294 to 461 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -52 to -113 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed. The datasheet (`doc/datasheet.rst`) gathers these figures with the sequencing and the known limits.
+The loop offset over 12 mismatch samples at tt, in the same run, is -129.7 to +160.1 mV2 before trim and -7.5 to +9.6 mV2 after it, with trim codes 26 to 37 and the multiplier's gain 294 to 461 uA/V2. The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`), so its samples draw the core's mismatch alone: -254.0 to +146.0 mV2 before trim, -12.2 to +13.2 after, trim codes 27 to 42 and 423 to 442 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -52 to -113 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed. The datasheet (`doc/datasheet.rst`) gathers these figures with the sequencing and the known limits.
 
-The CI run does not meet the 25 minutes and 150 processor-minutes aimed at. Its longest benches are `depth_top` (13.5 to 20.1 minutes at each corner) and `notch` (10.5 to 14.2), because ngspice holds its step cap over the whole of a run and the depth figures need a sixteenth of the tone period wherever the tone is on (`doc/design_notes.rst`, CI time).
+The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.1 minutes and 17 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, which cut each of them to a third or a quarter of its cost with the same figures, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: the same design took 37 % longer on another 8-core machine in an earlier run, which would put this run near 31 minutes and 182 processor-minutes there.
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
-The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone, near 116 MHz, reads -52.2 dBV, 32.1 dB under the input tone and 2.4 dB under the residual tone (-49.8 dBV). It comes from the summer's band-pass pair, which has no degeneration, and no row of the specification bounds it.
+The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone, near 117 MHz, reads -52.4 dBV, 32.1 dB under the input tone and 2.5 dB under the residual tone (-49.8 dBV). It comes from the summer's band-pass pair, which has no degeneration, and no row of the specification bounds it.
 
 ![Output spectrum at tt, code 15](doc/notch_spectrum_tt.png)
 
@@ -73,7 +74,7 @@ Two commands set up and check a clone on a machine with the tools below:
 | `make main` | Builds the netlists, the drawn core and the logic, runs the whole channel at typical with the logic in Icarus (the `notch` bench), and writes `build/main/notch_spectrum.png`, the output spectrum with the notch off and settled |
 | `make test` | Runs the tests of the measurement code (pytest) |
 
-`.ci/run` installs the Python packages in `requirements.txt`, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with its wall time and the processor time of all the tools it ran, which bounds the sum of the simulation times.
+`.ci/run` installs the Python packages in `requirements.txt`, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` at once and prints each one's report when it ends, prints `signoff/pending`, and ends with its wall time and the processor time of all the tools it ran, which bounds the sum of the simulation times.
 
 Runs that no row names, and sweeps too long for CI, are make targets. Their results are recorded in `doc/`.
 
@@ -89,6 +90,7 @@ Runs that no row names, and sweeps too long for CI, are make targets. Their resu
 | `make model` | Compiles the Verilog-A model into `build/model/` |
 | `make model_records` | The model's records at tt: depth against frequency over codes 15 and 16, depth against amplitude from 5 to 200 mV, and the calibration through the logic with a 100 mV tone present (`model/README.md`) |
 | `make model_parameters` | The model's parameters at the three corners from block runs, into `model/parameters_CORNER.json`, which `depth_small` reads |
+| `make core_bias` | The current and levels that `bias_gm` gives the drawn core at the three corners, into `model/core_bias_CORNER.json`, which the core's own `depth_small` reads |
 | `make plots` | The datasheet's plots in `doc/`, from the run folders of a `signoff run` (`RUN=build/signoff/pohtra` by default) and the model's frequency record |
 
 The project needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every bench against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
