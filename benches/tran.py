@@ -50,9 +50,9 @@ def merged_biquad(codes, source=ROOT / "spice/biquad.spice"):
     """The biquad with its parallel slices merged, for a run whose thermometer takes only the given codes.
 
     The slices of one group are the same circuit on the same nodes, with enables that move together,
-    so one instance of m equal to their count leaves every node where it was and costs a third of
-    the channel's devices instead of two thirds. The base slices stay a group of their own, because
-    their enable is the supply and not a logic output.
+    so one instance of m equal to their count leaves every node where it was, and the biquad's 980
+    MOSFETs become at most 84. The base slices stay a group of their own, because their enable is
+    the supply and not a logic output.
     """
     text = Path(source).read_text()
     groups, lines, shared = {}, [], set()
