@@ -87,16 +87,6 @@ def step(level_before, level_after, time):
     return [(time, level_before), (time + 0.2e-9, level_after)]
 
 
-def measured(text, names):
-    values = {}
-    for name in names:
-        found = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not found:
-            raise BenchError(f"the measure {name} is missing")
-        values[name] = float(found.group(1))
-    return values
-
-
 def linear(name, values):
     for value in values:
         if abs(value) > LINEAR:
@@ -135,7 +125,7 @@ def gain(pins):
         f"meas tran neg_stop find vd at={stop_2:.6e}",
         ".endc",
     ]
-    found = measured(run("gain", lines), ["rms_bp", "rms_out", "pos_start", "pos_stop", "neg_start", "neg_stop"])
+    found = model.values(run("gain", lines), ["rms_bp", "rms_out", "pos_start", "pos_stop", "neg_start", "neg_stop"])
     linear("gain", [found["pos_stop"], found["neg_stop"]])
     amplitudes = {name: found[f"rms_{name}"] * np.sqrt(2) for name in ("bp", "out")}
     product = amplitudes["bp"] * amplitudes["out"] / 2
@@ -175,7 +165,7 @@ def offset_current(name, code, pins):
     ] + [f"meas tran drift_{index} find vd at={start + span:.6e}" for index, span in enumerate(SPANS)] + [
         ".endc",
     ]
-    found = measured(run(name, lines), ["drift_start"] + [f"drift_{index}" for index in range(len(SPANS))])
+    found = model.values(run(name, lines), ["drift_start"] + [f"drift_{index}" for index in range(len(SPANS))])
 
     # A large offset, such as a trim of the wrong sign leaves, takes vatt out of the integrator's
     # linear range within the full window, so the longest window that stays inside it is used.
@@ -217,7 +207,7 @@ def calibrate(pins):
         f"meas tran done_level find v(cal_done) at={read:.6e}",
     ] + [f"meas tran bit{bit} find v(trim{bit}) at={read:.6e}" for bit in range(6)] + [".endc"]
     names = ["done_at", "done_level"] + [f"bit{bit}" for bit in range(6)]
-    found = measured(run("calibration", lines), names)
+    found = model.values(run("calibration", lines), names)
     if found["done_level"] < supply / 2:
         raise BenchError("cal_done is low at the end of the calibration run")
     code = 0

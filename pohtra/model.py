@@ -442,11 +442,12 @@ def read_settled(path, frequency, release):
 
 
 def values(text, names):
+    """The named values that an ngspice log prints as name = value; a missing one raises ModelError."""
     found = {}
     for name in names:
         match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
         if not match:
-            raise ModelError(f"the value {name} is missing from the block run")
+            raise ModelError(f"the value {name} is missing from the run's log")
         found[name] = float(match.group(1))
     return found
 
