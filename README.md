@@ -57,7 +57,7 @@ The transient depths are lower bounds set by the simulator's step rather than by
 
 The loop offset over 12 mismatch samples at tt, in the same run, is -129.7 to +160.1 mV2 before trim and -7.5 to +9.6 mV2 after it, with trim codes 26 to 37 and the multiplier's gain 294 to 461 uA/V2. The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`), so its samples draw the core's mismatch alone: -254.0 to +146.0 mV2 before trim, -12.2 to +13.2 after, trim codes 27 to 42 and 423 to 442 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -52 to -113 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed. The datasheet (`doc/datasheet.rst`) gathers these figures with the sequencing and the known limits.
 
-The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.1 minutes and 17 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, which cut each of them to a third or a quarter of its cost with the same figures, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: the same design took 37 % longer on another 8-core machine in an earlier run, which would put this run near 31 minutes and 182 processor-minutes there.
+The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.1 minutes and 17 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, which cut each of them to a third or a quarter of its cost with the same figures, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: a clean clone of 8df2f8c took 36.2 minutes and 247.9 processor-minutes on another 8-core machine, where it took 26.4 and 177.8 here, and at that ratio this run would take about 31 minutes and 182 processor-minutes there (an estimate, not a run).
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
