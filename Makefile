@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic test main gated gm_unit crossed step_check mismatch clean
+.PHONY: all netlists logic test main gated gm_unit linearity crossed step_check mismatch clean
 
 all: netlists logic layout model
 
@@ -43,6 +43,10 @@ gm_unit: all
 
 gated: all
 	signoff sim signoff/pohtra.toml gated --corner tt --out build/gated
+
+# depth and third harmonic of a 200 mV tone at code 15 and at the top code; a failed run does not stop the other
+linearity: all
+	-signoff sim signoff/pohtra.toml tone_200mv_code15 tone_200mv_top --corner tt --out build/linearity
 
 # each block's shortest bench at the crossings of the ranges that the locked corners leave out
 CROSSED := ss_cold_high_supply,ff_hot_low_supply,ss_hot_low_rc,ff_cold_high_rc

@@ -152,7 +152,7 @@ def logic_copy(image):
     return copy
 
 
-def logic_lines(segments, reset_at, notch_edges, tone_hz, tone_start=0.0, image=PRODUCT[0]):
+def logic_lines(segments, reset_at, notch_edges, tone_hz, tone_start=0.0, image=PRODUCT[0], amplitude=TONE):
     """Receiver side: clock, reset, code and notch request, and the tone on the 100 ohm source."""
     # A sine clock has no corners, so it sets no breakpoints. The logic sees it through a threshold
     # bridge, and a pulse clock's four breakpoints a period had tripled the run time.
@@ -179,7 +179,7 @@ def logic_lines(segments, reset_at, notch_edges, tone_hz, tone_start=0.0, image=
               f"+ {THERM}", "+ trim0 trim1 trim2 trim3 trim4 trim5 trim_half cal_zero int_reset lms_hold notch_on cmp_clk",
               "+ cal_done ctrl_cosim", f'.include "{logic_copy(image)}"']
 
-    half = TONE / 2
+    half = amplitude / 2
     lines += [f"vsrcp src_p 0 dc 0.9 sin(0.9 {half} {tone_hz:.9e} {tone_start:.6e})",
               f"vsrcn src_n 0 dc 0.9 sin(0.9 {-half} {tone_hz:.9e} {tone_start:.6e})"]
     return lines
@@ -236,7 +236,8 @@ def window(record, start, stop, keep):
 
 
 def settled_depth(record, label, tone):
-    """Depth, the settling time in us (None where the loop never holds within 1 dB) and vatt's excursion in mV."""
+    """Depth, the settling time in us (None where the loop never holds within 1 dB), vatt's excursion in mV
+    and the settled output's third harmonic in dBc."""
     # below 10 MHz the standard 200 ns settled window holds under two periods, so it is widened to three
     result = depth.measure(record, window=max(depth.SETTLED_WINDOW, 3 / tone))
     try:
@@ -245,9 +246,10 @@ def settled_depth(record, label, tone):
         print(f"{label}: no settling time, {error}", file=sys.stderr)
         settle = None
     moved = depth.excursion(record, result) * 1e3
+    third = depth.harmonic(record, result)
     print(f"{label}: depth {result.depth_db:.2f} dB at {result.frequency / 1e6:.3f} MHz, "
-          f"vatt moved {moved:+.1f} mV from {result.start_edge}", file=sys.stderr)
-    return result.depth_db, settle, moved
+          f"vatt moved {moved:+.1f} mV from {result.start_edge}, third harmonic {third:.1f} dBc", file=sys.stderr)
+    return result.depth_db, settle, moved, third
 
 
 def supply_current():
@@ -303,9 +305,14 @@ def input_noise():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["notch", "depth_top", "depth_low", "depth_mid", "current", "noise", "gated"])
+    parser.add_argument("bench", choices=["notch", "depth_top", "depth_low", "depth_mid", "settled", "current", "noise",
+                                          "gated"])
     parser.add_argument("--fine", action="store_true",
                         help="step held to a thirty-second of the tone period, to show what the step costs in depth")
+    parser.add_argument("--code", type=int, default=15, choices=range(32), metavar="0..31",
+                        help="code of the settled bench, which starts settled like depth_low")
+    parser.add_argument("--amplitude", type=float, default=TONE,
+                        help="differential peak of the tone in volts, 0.1 in every bench that a row names")
     arguments = parser.parse_args()
     period = 1 / CLOCK
 
@@ -319,7 +326,7 @@ def main():
 
         # Only the notch bench starts from a supply ramp with the product's start delay. The others
         # start from an operating point with the bias settled, so their logic waits 1.45 us, not 20.
-        code = {"notch": 15, "depth_top": 31, "depth_low": 0, "gated": 15}.get(arguments.bench)
+        code = {"notch": 15, "depth_top": 31, "depth_low": 0, "settled": arguments.code, "gated": 15}.get(arguments.bench)
         ramp = arguments.bench == "notch"
         reset_at = 1e-6 if ramp else 0.1e-6
         image, start_clocks = PRODUCT if ramp else SHORT_START
@@ -337,7 +344,7 @@ def main():
             if arguments.bench == "gated":
                 # one symbol in three: 312.5 ns of request in every 937.5 ns, eight symbols after calibration
                 edges = [done + 0.2e-6 + 937.5e-9 * symbol + shift for symbol in range(8) for shift in (0, 312.5e-9)]
-            lines = logic_lines([(0, code)], reset_at, edges, tone, quiet, image)
+            lines = logic_lines([(0, code)], reset_at, edges, tone, quiet, image, arguments.amplitude)
             stop = edges[-1] + 0.3e-6 + 4 / tone
             record = transient(arguments.bench, lines, [code], stop, 1 / tone / 16, ramp, quiet, divide)
             if arguments.bench == "gated":
@@ -345,9 +352,10 @@ def main():
                 print(f"gated: depth {result.depth_db:.2f} dB in the last symbol", file=sys.stderr)
                 print(f"depth_db = {result.depth_db:.4f}")
                 return 0
-            value, settle, moved = settled_depth(record, arguments.bench, tone)
+            value, settle, moved, third = settled_depth(record, arguments.bench, tone)
             print(f"depth_db = {value:.4f}")
             print(f"vatt_excursion_mv = {moved:.4f}")
+            print(f"h3_dbc = {third:.4f}")
             # A loop that never settles prints no settling time, so its row fails as not measured.
             if settle is not None:
                 print(f"settle_us = {settle:.4f}")
@@ -357,13 +365,13 @@ def main():
             # each code holds the notch for 1.8 us, three times the loop's slowest settling
             second = done + 2.4e-6
             edges = [0.05e-6, done + 1.8e-6, second + 0.2e-6, second + 2.0e-6]
-            lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image)
+            lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image, arguments.amplitude)
             stop = edges[-1] + 0.3e-6 + 4 / tone
             record = transient("depth_mid", lines, [0, 1], stop, 1 / tone / 16, ramp, quiet, divide)
             first = window(record, 0, second, ["vin", "vout", "notch_on", "cal_done", "vatt"])
             last = window(record, second, stop, ["vin", "vout", "notch_on", "vatt"])
             results = [settled_depth(first, "code 0", tone), settled_depth(last, "code 1", tone)]
-            value, _, moved = min(results, key=lambda result: result[0])
+            value, _, moved, _ = min(results, key=lambda result: result[0])
             print(f"depth_db = {value:.4f}")
             print(f"vatt_excursion_mv = {moved:.4f}")
     except (BenchError, MeasureError) as error:

@@ -158,3 +158,41 @@ def excursion(record, depth, name="vatt"):
     initial = float(np.interp(depth.start, time, level))
     settled = float(np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     return settled - initial
+
+
+def harmonic(record, depth, order=3, names=Names()):
+    """Level of the output's harmonic over the settled window against the input's fundamental, in dBc.
+
+    The harmonics up to the fifth are fitted by least squares to the record's own points in the
+    window, so no interpolation between points lowers a harmonic that has only a few points a period.
+    """
+    time = record.scale
+    label = record.path.name
+    start, stop = depth.on_window
+    inside = (time >= start) & (time < stop)
+    periods = (stop - start) * depth.frequency
+    highest = max(order, 5)
+    if np.count_nonzero(inside) < (2 * highest + 2) * periods:
+        raise MeasureError(f"{label}: the settled window holds too few points a period for harmonic {highest}")
+
+    phase = 2 * np.pi * depth.frequency * (time[inside] - start)
+    columns = [np.ones_like(phase)]
+    for k in range(1, highest + 1):
+        columns += [np.cos(k * phase), np.sin(k * phase)]
+    basis = np.column_stack(columns)
+
+    levels = {}
+    for name in (names.input, names.output):
+        values = record.real(name)[inside]
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{label}: {name} is not finite in the settled window")
+        fit = np.linalg.lstsq(basis, values, rcond=None)[0]
+        levels[name] = np.hypot(fit[1::2], fit[2::2])
+
+    reference = levels[names.input][0]
+    if reference <= 0:
+        raise MeasureError(f"{label}: {names.input} carries no tone in the settled window")
+    level = levels[names.output][order - 1]
+    if level <= 0:
+        raise MeasureError(f"{label}: {names.output} has exactly no harmonic {order}")
+    return float(20 * np.log10(level / reference))

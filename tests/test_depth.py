@@ -148,3 +148,38 @@ def test_excursion_without_the_control_column_fails(tmp_path):
     data = record(tmp_path)
     with pytest.raises(MeasureError, match="no column vatt"):
         depth.excursion(data, depth.measure(data))
+
+
+@pytest.mark.parametrize("level", [1e-3, 4e-3])
+def test_third_harmonic_against_the_input_tone(tmp_path, level):
+    data = record(tmp_path, harmonic=level)
+    result = depth.measure(data)
+    assert depth.harmonic(data, result) == pytest.approx(20 * np.log10(level / 0.1), abs=0.01)
+    assert depth.harmonic(data, result, order=5) < -150
+
+
+def test_third_harmonic_on_uneven_steps(tmp_path):
+    steps = 0.5e-9 * (0.5 + np.random.default_rng(11).random(6000))
+    time = np.concatenate(([0], np.cumsum(steps)))
+    time = time * 3e-6 / time[-1]
+    data = record(tmp_path, time=time, harmonic=3e-3)
+    result = depth.measure(data)
+    assert depth.harmonic(data, result) == pytest.approx(20 * np.log10(0.03), abs=0.01)
+
+
+def test_third_harmonic_read_in_the_settled_window_only(tmp_path):
+    columns = synthetic.notch(TIME, release=20e-9, harmonic=1e-3)
+    phase = 2 * np.pi * 40e6 * TIME
+    late = TIME >= 2.5e-6
+    columns["vout"][late] += 0.02 * np.sin(3 * phase[late])
+    columns["vin"] += 0.01 * np.sin(3 * phase)
+    data = wave.read(synthetic.write(tmp_path / "tran.txt", columns))
+    result = depth.measure(data)
+    assert depth.harmonic(data, result) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_third_harmonic_on_a_coarse_record_fails(tmp_path):
+    data = record(tmp_path, time=np.arange(1001) * 3e-9)
+    result = depth.measure(data)
+    with pytest.raises(MeasureError, match="too few points"):
+        depth.harmonic(data, result)
