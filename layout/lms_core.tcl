@@ -14,9 +14,8 @@ set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n}
 set balanced {{cmp_op cmp_on} {cmp_sp cmp_sn} {cmp_q cmp_qb} {cmp_xp cmp_xn}}
 
 # links below the stacks in this order, then the rest. The DAC's reference and cascode bias are
-# slow nodes (several pF on a few uA), so a supply link stands between them and the hold lines,
-# whose edges otherwise kicked the trim current for microseconds.
-set link_order {lms_hold dac_holdb vdd iref dac_vcd vss}
+# slow nodes (several pF on a few uA), so they keep a supply link on either side.
+set link_order {vdd iref dac_vcd vss}
 
 # ports in the schematic's order
 set ports {vdd vss ibias bp_p bp_n out_p out_n vatt_p vatt_n vatt_cm
@@ -831,13 +830,13 @@ extend dac_switches {
     {dac_mi5n n 0.5 0.15 1 dac_tb5 trim5 vss vss} {dac_mi4n n 0.5 0.15 1 dac_tb4 trim4 vss vss}
     {dac_mi3n n 0.5 0.15 1 dac_tb3 trim3 vss vss} {dac_mi2n n 0.5 0.15 1 dac_tb2 trim2 vss vss}
     {dac_mi1n n 0.5 0.15 1 dac_tb1 trim1 vss vss} {dac_mi0n n 0.5 0.15 1 dac_tb0 trim0 vss vss}
-    {dac_mihn n 0.5 0.15 1 dac_hb trim_half vss vss} {dac_mh2 n 0.5 0.15 1 dac_holdb lms_hold vss vss}
+    {dac_mihn n 0.5 0.15 1 dac_hb trim_half vss vss}
 }
 row dac_inverters {
     {dac_mi5p p 1 0.15 1 dac_tb5 trim5 vdd vdd} {dac_mi4p p 1 0.15 1 dac_tb4 trim4 vdd vdd}
     {dac_mi3p p 1 0.15 1 dac_tb3 trim3 vdd vdd} {dac_mi2p p 1 0.15 1 dac_tb2 trim2 vdd vdd}
     {dac_mi1p p 1 0.15 1 dac_tb1 trim1 vdd vdd} {dac_mi0p p 1 0.15 1 dac_tb0 trim0 vdd vdd}
-    {dac_mihp p 1 0.15 1 dac_hb trim_half vdd vdd} {dac_mh1 p 1 0.15 1 dac_holdb lms_hold vdd vdd}
+    {dac_mihp p 1 0.15 1 dac_hb trim_half vdd vdd}
 }
 
 # cascode splitter, one unit of each side to the output in the middle of the row
@@ -884,7 +883,9 @@ set comparator_p {
 }
 
 # hold switches of the multiplier and the DAC, next to the integrator. The DAC's output
-# cascodes sit here too, because their drains hang on vatt whenever the loop runs.
+# cascodes sit here too, because their drains hang on vatt whenever the loop runs. The DAC's
+# hold inverter is placed here as well, so that no hold line enters the DAC's stack or the links,
+# because dac_holdb's edges coupled into the cascode source dac_cp and kicked the trim current.
 row mult_hold {
     {m_mh2 n 0.5 0.15 1 m_holdb lms_hold vss vss} {m_mh1 p 1 0.15 1 m_holdb lms_hold vdd vdd}
     {m_mw3 pl 1 0.35 1 dump m_holdb m_ca vdd} {m_mw4 pl 1 0.35 1 dump m_holdb m_cb vdd}
@@ -892,6 +893,7 @@ row mult_hold {
     {dac_mkn n 2 4 1 dac_kn dac_vcd dac_cn vss} {dac_mkp n 2 4 1 dac_kp dac_vcd dac_cp vss}
     {m_mw1 pl 1 0.35 1 vatt_n lms_hold m_ca vdd} {m_mw2 pl 1 0.35 1 vatt_p lms_hold m_cb vdd}
     {dac_mw1 pl 1 0.35 1 vatt_n lms_hold dac_kn vdd} {dac_mw2 pl 1 0.35 1 vatt_p lms_hold dac_kp vdd}
+    {dac_mh2 n 0.5 0.15 1 dac_holdb lms_hold vss vss} {dac_mh1 p 1 0.15 1 dac_holdb lms_hold vdd vdd}
 }
 
 # integrator input pair, switches and loads
