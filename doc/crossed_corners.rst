@@ -7,8 +7,8 @@ at the four crossings of the specification's ranges that those corners leave out
 (``benches/crossed.toml``). The table is from one run of that target on commit abaa785, with the
 core drawn and extracted (capacitance only). Two changes came after it: the summer's degeneration
 resistor, for which only ``passband`` was run again (last row, ``signoff sim`` on commit 21a8046,
-about 0.24 dB higher), and the core's wiring, for which only ``depth_low`` at the fast, cold crossing
-was run again.
+about 0.24 dB higher), and two changes to the core's wiring, after each of which only ``depth_low``
+at the fast, cold crossing was run again.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ was run again.
      - 30.3 and 0.48
      - 26.8 and 0.77
      - no figure: no centre for code 0
-     - 29.7 and 2.05, missed (30.21 and 1.81 after the wiring change)
+     - 29.7 and 2.05, missed (28.86 and 0.55 after the wiring changes)
    * - ``passband`` after the resistor change, lowest / highest gain (dB)
      - -0.03 / +0.73
      - -0.42 / +0.00
@@ -69,11 +69,13 @@ What failed
   ``crossed_lp_loop_margin``.
 - At ff, -20 C, 1.98 V, RC high ``depth_low`` reached 29.7 dB but settled in 2.05 us. The output
   fell within 0.2 us of cal_done, then the in-phase part of the residual drifted from -0.023 to
-  -0.060 and back to +0.012 of the tone over 2.8 us. The schematic core settles in 0.16 us there, and
-  the cause was lms_hold's edges coupling into the DAC's reference in the drawn core (design notes,
-  "Hold edges on the DAC's reference"). With the links below the stacks reordered, ``depth_low``
-  there reads 30.21 dB and settles in 1.81 us (``signoff sim`` on commit 50adca2), inside the 2 us
-  limit but near it: a smaller drift from the integrator's integral node remains and is not mended.
+  -0.060 and back to +0.012 of the tone over 2.8 us. The schematic core settles in 0.16 us there.
+  The cause was the hold lines' edges coupling into the drawn DAC, chiefly the DAC's own dac_holdb
+  into the source of its p-side output cascode (design notes, "Hold edges in the trim DAC"). With
+  the links below the stacks reordered ``depth_low`` there read 30.21 dB and 1.81 us (``signoff
+  sim`` on commit 50adca2). With the DAC's hold inverter moved beside its hold switches, so that no
+  hold line reaches the DAC's stack, it reads 28.86 dB and settles in 0.55 us (``signoff sim`` on
+  commit 6d7751f).
 
 Earlier runs
 ------------

@@ -392,9 +392,11 @@ following limits are known, and each is listed where it is tracked.
   specification's ranges that were run, this is the one where the channel does not work.
 - At ff, 85 C, 1.62 V with resistors and capacitors low, the ``lp`` common-mode loop of the biquad
   has 40.5 degrees of phase margin at code 31, against 45 (``crossed_lp_loop_margin``, same run).
-- At ff, -20 C, 1.98 V with resistors and capacitors high, the loop at the lowest code settles in
-  1.81 us, near the 2 us limit, because of a drift from the integrator's integral node after the
-  hold is released (``signoff sim`` on commit 50adca2).
+- The comparator of the drawn core decides at +28 to +30 mV of vatt at tt, where its schematic
+  decides within 2 mV, because cmp_clk couples into cmp_xp and cmp_op more than into their partners.
+  The offset holds the trim about 0.4 of a code high, so the trimmed loop offset sits on the positive
+  side: 0.90 to 20.83 mV2 over the 12 samples of ``depth_small`` at tt, with 17.63 to 34.76 dB for the
+  weak tone (``signoff sim`` on commit 6d7751f; design notes, "Comparator offset of the drawn core").
 - With the loop settled on a 100 mV tone at the centre of code 15 at tt, the output's third harmonic
   reads -52.4 dBV, 33.6 dB above its level with the notch disabled and 2.5 dB under the residual
   tone (the ``notch`` record of the CI run of cb40d6c, schematic blocks and extracted core). It is

@@ -530,8 +530,8 @@ about 0.24 dB and centres the passband in its limits: -0.36 to +0.41 dB over the
 commit 65bd62c ``depth_top`` reads 28.0, 25.5 and 29.8 dB at tt, slow_cold and fast_hot, and the
 notch at code 15 reads 30.1, 27.7 and 32.1 dB.
 
-Hold edges on the DAC's reference
----------------------------------
+Hold edges in the trim DAC
+--------------------------
 
 At ff, -20 C, 1.98 V, RC high ``depth_low`` on the extracted core reached its depth within 0.2 us of
 cal_done and then drifted for 3 us, so it settled in 2.05 us, where the schematic core settled in
@@ -540,23 +540,93 @@ cal_done and then drifted for 3 us, so it settled in 2.05 us, where the schemati
 and the loop's weight followed it. The extraction held 42.6 fF from lms_hold to iref, whose links
 below the stacks ran on neighbouring rows, and 20 fF from lms_hold to the DAC's cascode bias.
 
-The links now run in a set order with a supply link between the hold lines and the slow bias lines,
-which halves the coupling from lms_hold to iref (23 fF). Making iref and the DAC's cascode biases
-quiet nets as well (commit 624e741) took every coupling from lms_hold under 9 fF, held iref within
-0.2 mV and gave 1.94 us at that crossing. But in a CI run of that commit, stopped unfinished, the
-start-up bench ran for more than ten minutes at tt and fast_hot, where it takes under two, and with
-iref alone made quiet (in a copy) the start-up deck's operating point at tt landed in the bias core's
-zero-current state (vbn at 0.075 V), so the row read 30.02 us against a transient that started
-normally. Why the solver went there was not looked into, and the quiet nets were taken back. With
-the link order alone ``depth_low`` at that crossing reads 30.21 dB and settles in 1.81 us
+The links were put in a set order with a supply link between the hold lines and the slow bias
+lines, which halved the coupling from lms_hold to iref (23 fF). Making iref and the DAC's cascode
+biases quiet nets as well (commit 624e741) took every coupling from lms_hold under 9 fF, held iref
+within 0.2 mV and gave 1.94 us at that crossing. But in a CI run of that commit, stopped unfinished,
+the start-up bench ran for more than ten minutes at tt and fast_hot, where it takes under two, and
+with iref alone made quiet (in a copy) the start-up deck's operating point at tt landed in the bias
+core's zero-current state (vbn at 0.075 V), so the row read 30.02 us against a transient that
+started normally. Why the solver went there was not looked into, and the quiet nets were taken back.
+With the link order alone ``depth_low`` at that crossing read 30.21 dB and settled in 1.81 us
 (``signoff sim`` on commit 50adca2).
 
-A smaller drift remains, and it is why the settling time at that crossing still sits near its 2 us
-limit (figures from the run with the quiet nets, commit 624e741). While lms_hold is high the
-integrator's integral node vpf is cut from vpi, and vpi slews (38 mV in the 0.4 us before the loop
-starts). When the hold falls, vpi's wiring capacitance shares its charge with vpf and kicks it by
-5.5 mV, the common-mode loop moves vatt's common mode by about 6 mV while it recovers, and the trim current, which sits on one side only, turns that into a differential
-offset that the loop follows for about 2 us. Switching the integral path's currents off during the
-hold would not help, because their drains would then float to the rails and share the same charge at
-release. Holding vpi at vpf's voltage through the hold, with a follower of vpf that takes the
-integral current, would remove the kick. It is not built.
+The reference was not the main path. The drift was traced in copies of that crossing's deck from
+``signoff sim`` of ``depth_low`` at ff_cold_high_rc on commit 6fad1a9 (30.18 dB, 1.79 us), run
+outside signoff with its ngspice start-up file, in which chosen coupling capacitors of the
+extraction were tied to vss instead of to their hold line. Each copy was run once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Couplings tied to vss
+     - Depth (dB)
+     - Settling (us)
+   * - none
+     - 30.18
+     - 1.79
+   * - lms_hold to iref (two capacitors, 23 fF)
+     - 30.18
+     - 1.74
+   * - the DAC's own hold line dac_holdb to dac_cp and dac_cn (21.8 fF of it to dac_cp)
+     - 28.86
+     - 0.23
+   * - every hold line to iref and every DAC net (55 capacitors)
+     - 28.75
+     - 0.28
+
+dac_cp is the source of MKP, the output cascode of the DAC's p side, which carries a sixteenth of
+that side's current, so the node is slow. When the hold was released dac_holdb rose and lifted
+dac_cp by 353 mV (dac_cn by 177 mV, through the 80 fF between the two), MKP turned off until its own
+current pulled the node back over about 0.7 us, and the trim charge missing in that time on the p
+side set vatt off by an offset that the loop then worked off. With that coupling tied to vss the
+lift was 38 mV. The quiet nets of commit 624e741 concerned lms_hold and not dac_holdb, which fits
+the 1.94 us they gave. The integrator's kick at release, which the earlier form of this note took
+for the remaining drift, was present in every copy above.
+
+The DAC's hold inverter (MH1 and MH2) is now placed in the layout beside the DAC's hold switches,
+next to the integrator, so that neither hold line enters the DAC's stack or the links below it. The
+schematic is unchanged. In the extraction every coupling from a hold line to a DAC net is now under
+5 fF (4.2 fF from dac_holdb to dac_vcd) and none reaches iref. ``depth_low`` at that crossing reads
+28.86 dB and settles in 0.55 us (``signoff sim`` on commit 6d7751f). The reference keeps its
+impedance, because a follower on iref is not needed once nothing couples into it.
+
+The integrator's kick remains. While lms_hold is high the integral node vpf is cut from vpi, and vpi
+slews; when the hold falls, vpi's wiring capacitance shares its charge with vpf and kicks it by 3 to
+6 mV in the copies above, and the common-mode loop moves vatt's common mode while it recovers.
+Holding vpi at vpf's voltage through the hold, with a follower of vpf that takes the integral
+current, would remove the kick. It is not built, because with the DAC mended ``depth_low`` settles
+in 0.37 us at tt and 0.55 us at the fast, cold crossing, and ``notch`` in 0.30 us at tt (``signoff
+sim`` on commit 42ac6b6).
+
+Comparator offset of the drawn core
+-----------------------------------
+
+With the hold inverter moved, the trimmed offsets of the 20 mV runs moved to the positive side.
+``depth_small`` of the channel at tt reads 0.90 to 20.83 mV2 after trim and 17.63 to 34.76 dB for the weak tone
+(``signoff sim`` on commit 6d7751f), where the CI run of cb40d6c read -7.5 to +9.6 mV2 and 23.50 to
+41.50 dB. The core's own configuration reads -5.04 to +23.27 mV2 and 16.76 to 41.48 dB (``signoff
+run`` on commit 6d7751f), against -12.15 to +13.21 mV2 and 21.15 to 39.90 dB from ``signoff sim`` on
+commit 6fad1a9. The mismatch draws of the two commits differ, because the moved devices change the
+order of the extracted instances, but a shift of about 10 mV2 to one side is not a matter of draws.
+Both rows stay met (at least 12 dB).
+
+The cause is the comparator in the drawn core. Its vatt_p and vatt_n were driven from sources in 2 mV
+steps with cmp_clk pulsed once a step, at tt and without mismatch. cmp_out first reads high between
++28 and +30 mV on the extractions of both commits, and between 0 and +2 mV on the schematic.
+cmp_clk couples 1.87 fF into cmp_xp and 1.68 fF into cmp_op, against 0.20 and 0.36 fF into cmp_xn
+and cmp_on. With those two capacitors tied to vss the threshold moves to between -6 and -4 mV, and
+with every coupling of the four differential pairs made equal it lies between -2 and 0 mV. cmp_xp is
+the top track of the comparator_n row's drain channel, and the track above it, the bottom one of the
+comparator_p row's gate channel, is cmp_clk. The layout script leaves an empty track either side of
+a balanced couple within a channel, but none at the channel's edge. Making cmp_clk a quiet net moved
+the threshold to between +30 and +32 mV and was taken back.
+
+Until the coupling from dac_holdb to dac_cp was removed, it hid this offset. In a copy of the
+calibration deck of sample 2 of that ``signoff run``, the 21.8 fF from dac_holdb to dac_cp, put back, raised vatt
+at the comparator's decision by 33 mV (from +17.3 to +50.0 mV at trim 100100), about the
+comparator's offset, and the search then ended one code lower. The search reads vatt after 66
+clocks of integration, where one trim code moves it by about 77 mV, so the offset holds the trim
+about 0.4 of a code high. The comparator's layout is not changed here. An empty track between a
+balanced couple and the edge of its channel, or a supply track between the two channels, would
+take the offset out.
