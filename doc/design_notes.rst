@@ -627,6 +627,11 @@ calibration deck of sample 2 of that ``signoff run``, the 21.8 fF from dac_holdb
 at the comparator's decision by 33 mV (from +17.3 to +50.0 mV at trim 100100), about the
 comparator's offset, and the search then ended one code lower. The search reads vatt after 66
 clocks of integration, where one trim code moves it by about 77 mV, so the offset holds the trim
-about 0.4 of a code high. The comparator's layout is not changed here. An empty track between a
-balanced couple and the edge of its channel, or a supply track between the two channels, would
-take the offset out.
+about 0.4 of a code high.
+
+The comparator's layout is not changed here. One or two empty tracks above the top couple of each
+channel, tried in copies of the layout script, took the threshold to between +20 and +22 mV and to
+between +16 and +18 mV: the coupling into cmp_xp fell to 1.23 and 0.93 fF, and that into cmp_op
+stayed at 1.7 fF. cmp_op lies two tracks above cmp_clk in the comparator_p row's gate channel, with
+cmp_on one track further. Taking the offset out needs cmp_clk shielded from both couples, for
+example by a supply track beside it, and the layout's later redraw is the place for it.
