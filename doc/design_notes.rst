@@ -632,6 +632,6 @@ about 0.4 of a code high.
 The comparator's layout is not changed here. One or two empty tracks above the top couple of each
 channel, tried in copies of the layout script, took the threshold to between +20 and +22 mV and to
 between +16 and +18 mV: the coupling into cmp_xp fell to 1.23 and 0.93 fF, and that into cmp_op
-stayed at 1.7 fF. cmp_op lies two tracks above cmp_clk in the comparator_p row's gate channel, with
-cmp_on one track further. Taking the offset out needs cmp_clk shielded from both couples, for
+stayed at 1.7 fF. In the comparator_p row's gate channel cmp_clk takes the first track, cmp_op the
+fourth and cmp_on the fifth. Taking the offset out needs cmp_clk shielded from both couples, for
 example by a supply track beside it, and the layout's later redraw is the place for it.
