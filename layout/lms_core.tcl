@@ -14,7 +14,7 @@ set quiet {m_gbp_p m_gbp_n m_go_p m_go_n vatt_p vatt_n}
 set balanced {{cmp_op cmp_on} {cmp_sp cmp_sn} {cmp_q cmp_qb} {cmp_xp cmp_xn}}
 
 # links below the stacks in this order, then the rest. The DAC's reference and cascode bias are
-# slow nodes (several pF on a few uA), so they keep a supply link on either side.
+# slow nodes (several pF on a few uA), so the two run between the vdd and vss links.
 set link_order {vdd iref dac_vcd vss}
 
 # ports in the schematic's order
