@@ -215,14 +215,14 @@ def transient(name, lines, codes, stop, step, ramp, record_from=0.0, divide=1):
     supply = "vsup vdd 0 pwl(0 0 1u {vdd})" if ramp else "vsup vdd 0 {vdd}"
     body = head(f"{name} transient", codes) + [supply] + lines
     cap = step / divide
-    body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n) v(vdd)",
+    body += [".save v(in_p) v(in_n) v(out_p) v(out_n) v(notch_on) v(lms_hold) v(cal_done) v(xdut.vatt_p) v(xdut.vatt_n) v(vdd)",
              ".save " + " ".join(f"v(trim{bit})" for bit in range(6)),
              ".control", "set wr_singlescale", "set wr_vecnames"]
     body += [f"tran {step:.4e} {stop:.6e} {record_from:.6e} {cap:.4e}{' uic' if ramp else ''}", "rusage all", "linearize",
              "let vin = v(in_p) - v(in_n)", "let vout = v(out_p) - v(out_n)", "let vatt = v(xdut.vatt_p) - v(xdut.vatt_n)",
-             "let notch_on = v(notch_on)", "let cal_done = v(cal_done)",
+             "let notch_on = v(notch_on)", "let lms_hold = v(lms_hold)", "let cal_done = v(cal_done)",
              "let trim = (32 * v(trim5) + 16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdd)",
-             f"wrdata {name}.txt vin vout notch_on cal_done vatt trim", ".endc"]
+             f"wrdata {name}.txt vin vout notch_on lms_hold cal_done vatt trim", ".endc"]
     run(name, body)
     return wave.read(folder() / f"{name}.txt")
 
@@ -368,8 +368,8 @@ def main():
             lines = logic_lines([(0, 0), (second, 1)], reset_at, edges, tone, quiet, image, arguments.amplitude)
             stop = edges[-1] + 0.3e-6 + 4 / tone
             record = transient("depth_mid", lines, [0, 1], stop, 1 / tone / 16, ramp, quiet, divide)
-            first = window(record, 0, second, ["vin", "vout", "notch_on", "cal_done", "vatt"])
-            last = window(record, second, stop, ["vin", "vout", "notch_on", "vatt"])
+            first = window(record, 0, second, ["vin", "vout", "notch_on", "lms_hold", "cal_done", "vatt"])
+            last = window(record, second, stop, ["vin", "vout", "notch_on", "lms_hold", "vatt"])
             results = [settled_depth(first, "code 0", tone), settled_depth(last, "code 1", tone)]
             value, _, moved, _ = min(results, key=lambda result: result[0])
             print(f"depth_db = {value:.4f}")

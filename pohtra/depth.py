@@ -19,6 +19,7 @@ class Names:
     output: str = "vout"
     enable: str = "notch_on"
     calibrated: str = "cal_done"
+    hold: str = "lms_hold"
 
 
 @dataclass
@@ -51,8 +52,17 @@ def measure(record, names=Names(), window=SETTLED_WINDOW):
     before = rises[rises < fall]
     enabled = before[-1] if len(before) else time[0]
 
-    # settled window ends a few ns before the notch is disabled
-    on_stop = fall - EDGE_GUARD
+    # The settled window ends a few ns before the notch is disabled, or before the loop is held where
+    # the record has the hold line: the logic holds the loop one clock ahead of the notch, and the
+    # hold's own edge moves a deep null by more than the settling band.
+    end = fall
+    hold = record.real(names.hold) if record.has(names.hold) else None
+    if hold is not None and np.max(hold) - np.min(hold) > np.max(enable) / 2:
+        holds = tone.edges(time, hold, names.hold, rising=True)
+        holds = holds[(holds > enabled) & (holds <= fall)]
+        if len(holds):
+            end = holds[-1]
+    on_stop = end - EDGE_GUARD
     frequency = tone.frequency(time, vin, on_stop - window, time[-1], names.input)
     on_periods = int(np.floor(window * frequency))
     on_start = on_stop - on_periods / frequency

@@ -183,3 +183,34 @@ def test_third_harmonic_on_a_coarse_record_fails(tmp_path):
     result = depth.measure(data)
     with pytest.raises(MeasureError, match="too few points"):
         depth.harmonic(data, result)
+
+
+def held_record(tmp_path, hold_rise, kick=0.02):
+    """A record whose loop is held at hold_rise, after which the output carries a kick until the notch falls."""
+    columns = synthetic.notch(TIME, release=20e-9)
+    columns["lms_hold"] = synthetic.logic(TIME, [0, hold_rise], [0.55e-6])
+    held = (TIME >= hold_rise) & (TIME < 2.5e-6)
+    columns["vout"][held] += kick * np.sin(2 * np.pi * 40e6 * TIME[held])
+    return wave.read(synthetic.write(tmp_path / "tran.txt", columns))
+
+
+def test_settled_window_ends_before_the_loop_is_held(tmp_path):
+    result = depth.measure(held_record(tmp_path, 2.47e-6))
+    assert result.on_window[1] == pytest.approx(2.47e-6 - depth.EDGE_GUARD, abs=1e-9)
+    assert result.depth_db == pytest.approx(DEPTH, abs=0.05)
+
+
+def test_a_kick_after_the_hold_would_have_moved_the_depth(tmp_path):
+    data = held_record(tmp_path, 2.47e-6)
+    columns = {name: data.real(name) for name in ("vin", "vout", "notch_on", "cal_done")}
+    columns = {"time": data.scale, **columns}
+    result = depth.measure(wave.read(synthetic.write(tmp_path / "bare.txt", columns)))
+    assert result.on_window[1] == pytest.approx(2.5e-6 - depth.EDGE_GUARD, abs=1e-9)
+    assert abs(result.depth_db - DEPTH) > 1
+
+
+def test_constant_hold_line_leaves_the_window_at_the_notch_edge(tmp_path):
+    columns = synthetic.notch(TIME, release=20e-9)
+    columns["lms_hold"] = np.zeros_like(TIME)
+    result = depth.measure(wave.read(synthetic.write(tmp_path / "tran.txt", columns)))
+    assert result.on_window[1] == pytest.approx(2.5e-6 - depth.EDGE_GUARD, abs=1e-9)
