@@ -11,38 +11,38 @@ C {devices/opin.sym} -400 120 0 0 {name=p3 lab=vcm}
 C {devices/opin.sym} -400 160 0 0 {name=p4 lab=vatt_cm}
 C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=ilms}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=isum}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l0 lab=na}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=na}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-T {same W/L and density as a unit's input device, so gm follows 1/R} -20 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2A L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {same W/L and density as a unit's input device, so its gm is 1/R1 and a unit's is 1/(2 R1)} -20 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=M2A L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l4 lab=pg}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l5 lab=na}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l6 lab=nr}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l7 lab=vss}
 T {four separate copies of M1} 220 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M2B L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M2B L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l8 lab=pg}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l9 lab=na}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l10 lab=nr}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M2C L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M2C L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l12 lab=pg}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l13 lab=na}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l14 lab=nr}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=M2D L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=M2D L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l16 lab=pg}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l17 lab=na}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l18 lab=nr}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R1 L=16.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R1 L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l20 lab=nr}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l22 lab=vss}
-T {sets gm of M1 to 1/R1, narrow to cut the poly CD spread} -20 245 0 0 0.2 0.2 {}
+T {sets gm of M1 to 1/R1, narrow to cut the poly CD spread. Each half of a unit's degeneration is a copy of it} -20 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 200 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 170 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l24 lab=pg}
@@ -78,13 +78,13 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l44 lab=pg}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M9 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M9 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l47 lab=trep}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l48 lab=vbn}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l50 lab=vss}
-T {same W/L as every tail} 220 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 600 0 0 {name=M16 L=1 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {two unit tails} 220 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 600 0 0 {name=M16 L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l51 lab=vbn}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l52 lab=vcm}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l53 lab=trep}
@@ -99,7 +99,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 960 600 0 0 {name=R2 L=45 model=res_high_p
 C {devices/lab_pin.sym} 960 570 0 0 {name=l59 lab=vcm}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l60 lab=nc}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l61 lab=vss}
-T {48 kOhm, I R is fixed because I goes as 1/R} 940 645 0 0 0.2 0.2 {}
+T {48 kOhm} 940 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M11 L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l62 lab=nc}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l63 lab=nc}

@@ -32,13 +32,13 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=l12 lab=vcmfb}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l13 lab=vcm}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l14 lab=tb}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l16 lab=ta}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l19 lab=vss}
-T {66.8 uA, four unit tails, so that M7 drives the 70 long load gates on vcmfb from a low impedance} -20 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M6 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {66.8 uA, eight unit tails, so that M7 drives the 70 long load gates on vcmfb from a low impedance} -20 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M6 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 170 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l22 lab=vss}
