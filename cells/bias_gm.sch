@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l44 lab=pg}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M9 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M9 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l47 lab=trep}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l48 lab=vbn}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l49 lab=vss}

@@ -32,13 +32,13 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 720 0 0 0 {name=R2 L=8.5 model=res_high_po
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l12 lab=sb}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3A L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3A L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l14 lab=sa}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l15 lab=vbn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l16 lab=foot}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l17 lab=vss}
-T {split tails, one a side, four times the W/L of the first tail} -20 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M3B L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split tails, one a side, twice the W/L of the first tail at half its current. L = 1 keeps the common-mode resistance of bp low enough for its cmfb loop, which had 45 degrees of phase margin at code 31 (tt) with L = 2} -20 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=M3B L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 170 0 0 {name=l18 lab=sb}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l19 lab=vbn}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l20 lab=foot}
