@@ -46,13 +46,16 @@ def latch_nodeset(core):
     return [f".nodeset v({core}.xcmp{mark}{node})={level}" for mark in (".", "_") for node, level in levels.items()]
 
 
-def merged_biquad(codes, source=ROOT / "spice/biquad.spice"):
+def merged_biquad(codes, source=ROOT / "spice/biquad.spice", netlist=None):
     """The biquad with its parallel slices merged, for a run whose thermometer takes only the given codes.
 
     The slices of one group are the same circuit on the same nodes, with enables that move together,
-    so one instance of m equal to their count leaves every node where it was, and the biquad's 980
-    MOSFETs become at most 84. The base slices stay a group of their own, because their enable is
+    so one instance of m equal to their count leaves every node where it was, and the biquad's 1120
+    MOSFETs become at most 96. The base slices stay a group of their own, because their enable is
     the supply and not a logic output.
+
+    The kit's poly resistors ignore m in ngspice (checked on this machine), so with the cell netlist
+    given, a group of count N calls a copy of the slice whose gm_cell holds N copies of each resistor.
     """
     text = Path(source).read_text()
     groups, lines, shared = {}, [], set()
@@ -78,10 +81,41 @@ def merged_biquad(codes, source=ROOT / "spice/biquad.spice"):
         groups[key][4] += 1
     if sum(group[4] for group in groups.values()) != 35 or len(shared) != 1:
         raise BenchError(f"{Path(source).name} no longer has 35 slices on the same nodes; the merge does not apply")
+    counts = sorted({group[4] for group in groups.values()}) if netlist else []
+    for group in groups.values():
+        if counts and group[4] > 1:
+            group[3] = group[3].replace("biquad_slice", f"biquad_slice_{group[4]}")
     merged = [line if isinstance(line, str) else "{} {}{} {} m={}".format(*groups[line]) for line in lines]
+    merged += [line for count in counts if count > 1 for line in resistor_copies(text, netlist, count)]
     path = folder() / f"biquad_{'_'.join(str(code) for code in codes)}.spice"
     path.write_text("\n".join(merged) + "\n")
     return path
+
+
+def subcircuit(text, name):
+    found = re.search(rf"^\.subckt {name} .*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit {name} to copy for the merge")
+    return found.group(0).splitlines()
+
+
+def resistor_copies(biquad, netlist, count):
+    """A slice and a gm_cell for a group of the given count, each kit resistor of gm_cell repeated."""
+    cell = []
+    for line in subcircuit(Path(netlist).read_text(), "gm_cell"):
+        line = re.sub(r"^(\.subckt|\.ends) gm_cell\b", rf"\1 gm_cell_{count}", line, flags=re.I)
+        if re.match(r"^x\S* .*sky130_fd_pr__res_", line, re.I):
+            name, rest = line.split(" ", 1)
+            cell += [f"{name}_{copy} {rest}" for copy in range(count)]
+        elif line.startswith("+") and cell and re.match(r"^x\S* .*sky130_fd_pr__res_", cell[-1], re.I):
+            raise BenchError("a resistor line of gm_cell continues on the next line; the merge cannot copy it")
+        else:
+            cell.append(line)
+    slice_lines = [re.sub(r" gm_cell$", f" gm_cell_{count}", line) for line in subcircuit(biquad, "biquad_slice")]
+    slice_lines = [line + " m=1" if line.startswith("x") and " m=" not in line else line for line in slice_lines]
+    slice_lines[0] = slice_lines[0].replace(".subckt biquad_slice", f".subckt biquad_slice_{count}", 1)
+    slice_lines[-1] = f".ends biquad_slice_{count}"
+    return slice_lines + cell
 
 
 def head(title, codes=None):
@@ -91,7 +125,7 @@ def head(title, codes=None):
         if name not in os.environ:
             raise BenchError(f"{name} is not set: run this through signoff")
         lines.append(f'.include "{os.environ[name]}"')
-    biquad = merged_biquad(codes) if codes else ROOT / "spice/biquad.spice"
+    biquad = merged_biquad(codes, netlist=os.environ["SIGNOFF_NETLIST"]) if codes else ROOT / "spice/biquad.spice"
     lines += [f'.include "{biquad}"', f'.include "{ROOT}/spice/pohtra.spice"',
               f'.include "{ROOT}/benches/harness.inc"']
     return lines + latch_nodeset("xdut.xlms")

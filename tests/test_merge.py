@@ -61,3 +61,22 @@ def test_missing_slice_refused(folder, tmp_path):
                                if not line.startswith("xs30 ")))
     with pytest.raises(tran.BenchError, match="35 slices"):
         tran.merged_biquad([15], short)
+
+
+def test_resistors_copied_for_each_count(folder, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt gm_cell vss inp inn en vbn outp outn",
+        "XM1 outn inp sa vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2.4 m=1",
+        "XR1 mid sa vss sky130_fd_pr__res_high_po_0p35 l=8.5 mult=1 m=1",
+        "XR2 sb mid vss sky130_fd_pr__res_high_po_0p35 l=8.5 mult=1 m=1",
+        ".ends", ""]))
+    text = tran.merged_biquad([15], netlist=netlist).read_text()
+    assert re.search(r"^xs0 .* therm0 vbn vcmfb_bp vcmfb_lp biquad_slice_15 m=15$", text, re.M)
+    cell = text[text.index(".subckt gm_cell_15 "):]
+    cell = cell[:cell.index(".ends")]
+    assert len(re.findall(r"^XR1_\d+ mid sa ", cell, re.M)) == 15
+    assert len(re.findall(r"^XR2_\d+ sb mid ", cell, re.M)) == 15
+    assert len(re.findall(r"^XM1 ", cell, re.M)) == 1
+    inner = text[text.index(".subckt biquad_slice_15 "):text.index(".ends biquad_slice_15")]
+    assert all(line.endswith("gm_cell_15 m=1") for line in inner.splitlines() if line.startswith("xgm"))
