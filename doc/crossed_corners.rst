@@ -49,8 +49,8 @@ was run again.
      - -0.33 / +0.07
      - -0.78 / +0.04
 
-What failed
------------
+What failed in that run
+-----------------------
 
 - At ss, 85 C, 1.62 V, RC low the biquad does not work. The constant-gm bias raises the current as
   the mobility falls and the resistors run low, so each unit carries 30 uA (12 uA at slow_cold) with
@@ -60,13 +60,13 @@ What failed
   (at code 8 its phase crosses zero at 9.6 MHz while its peak sits at 26.7 MHz). ``centres`` and
   ``depth_low`` stop without a figure. Mending this needs gm units and a bias replica of larger W/L,
   so that the overdrive at 1.62 V and 85 C leaves room for the tail and the loads, and every code
-  centre would move with them. It is listed as ``crossed_hot_low_supply``.
+  centre would move with them. The degenerated units below mend it on the schematic.
 - At ff, 85 C, 1.62 V, RC low the ``lp`` common-mode loop has 40.5 degrees of phase margin at code
   31, with a unity-gain frequency of 18 MHz. The units' tails are in triode there too (0.25 V
   against 0.32 V of saturation voltage). Sense pairs of 2.4 um in the ``lp`` loop's ``cmfb`` alone
   give 45.7 degrees there, but the same change takes the ``lp`` loop at code 31 from 55.5 to 50.1
-  degrees at fast_hot and from 63.3 to 55.8 at tt, so it was not made. Listed as
-  ``crossed_lp_loop_margin``.
+  degrees at fast_hot and from 63.3 to 55.8 at tt, so it was not made. The degenerated units below
+  mend it on the schematic.
 - At ff, -20 C, 1.98 V, RC high ``depth_low`` reached 29.7 dB but settled in 2.05 us. The output
   fell within 0.2 us of cal_done, then the in-phase part of the residual drifted from -0.023 to
   -0.060 and back to +0.012 of the tone over 2.8 us. The schematic core settles in 0.16 us there, and
@@ -74,6 +74,34 @@ What failed
   "Hold edges on the DAC's reference"). With the links below the stacks reordered, ``depth_low``
   there reads 30.21 dB and settles in 1.81 us (``signoff sim`` on commit 50adca2), inside the 2 us
   limit but near it: a smaller drift from the integrator's integral node remains and is not mended.
+
+After the degenerated units
+---------------------------
+
+The units and the bias core were then given degenerated pairs of four times the W/L (design notes,
+"Biquad without resonance when hot on a low supply"). Only the benches that this change bears on were
+run again, at the two hot crossings, one at a time with ``signoff sim`` (schematic blocks, and the
+extracted core where a bench holds the core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 85 C, 1.62 V, RC low
+     - ss, 85 C, 1.62 V, RC low
+   * - ``centres``, lowest / highest centre, largest step (MHz)
+     - not run
+     - 9.305 / 81.862, 2.357 (commit aab6f0e)
+   * - ``stability``, least phase margin (deg)
+     - 72.9 (commit aab6f0e)
+     - 83.9 (commit aab6f0e)
+   * - ``depth_low``, depth (dB) and settling (us)
+     - not run
+     - 36.04 and 0.54 (commit d822df1)
+
+``make crossed`` has not been run whole since, so ``startup`` and ``passband`` at every crossing,
+and every bench at the two cold crossings, still hold the figures of the table above, which came
+from the earlier design.
 
 Earlier runs
 ------------

@@ -385,13 +385,12 @@ Known limits
 The figures of the electrical characteristics hold at the three corners of the table. The
 following limits are known, and each is listed where it is tracked.
 
-- At ss, 85 C, 1.62 V with resistors and capacitors at their low corner the biquad does not
-  resonate: the constant-gm bias gives each unit 0.56 V of overdrive, its tail leaves saturation, and
-  codes 0 to 4 have no centre (``crossed_hot_low_supply`` in ``signoff/pending``,
-  ``doc/crossed_corners.rst``, ``make crossed`` on commit abaa785). Of the four crossings of the
-  specification's ranges that were run, this is the one where the channel does not work.
-- At ff, 85 C, 1.62 V with resistors and capacitors low, the ``lp`` common-mode loop of the biquad
-  has 40.5 degrees of phase margin at code 31, against 45 (``crossed_lp_loop_margin``, same run).
+- At ss, 85 C, 1.62 V with resistors and capacitors at their low corner the biquad of commit abaa785
+  did not resonate, and at ff, 85 C, 1.62 V with them low its ``lp`` common-mode loop had 40.5
+  degrees of phase margin, against 45 (``make crossed`` on that commit). The degenerated units of
+  commit aab6f0e mend both on the schematic: ``centres``, ``stability`` and ``depth_low`` at the first
+  crossing and ``stability`` at the second meet their rows (``doc/crossed_corners.rst``), but ``make
+  crossed`` has not been run whole on them, and both items stay in ``signoff/pending`` until it is.
 - At ff, -20 C, 1.98 V with resistors and capacitors high, the loop at the lowest code settles in
   1.81 us, near the 2 us limit, because of a drift from the integrator's integral node after the
   hold is released (``signoff sim`` on commit 50adca2).

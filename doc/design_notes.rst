@@ -560,3 +560,96 @@ offset that the loop follows for about 2 us. Switching the integral path's curre
 hold would not help, because their drains would then float to the rails and share the same charge at
 release. Holding vpi at vpf's voltage through the hold, with a follower of vpf that takes the
 integral current, would remove the kick. It is not built.
+
+Biquad without resonance when hot on a low supply
+-------------------------------------------------
+
+At ss, 85 C, 1.62 V with resistors and capacitors low, the band-pass response had no phase crossing
+at codes 0 to 4. The constant-gm core holds a device's gm at 1/R, so its current rises as the mobility
+and the poly fall, and the 0.6/1 um input pairs needed 0.36 V of saturation voltage on a gate-source
+voltage of 0.92 V. With 0.38 V for their 4/2 um tails and 0.25 V for the ``bp`` loads, no common-mode
+level of ``bp`` fitted under 1.62 V. In an operating point of the channel at code 0 (a scratch deck
+through ``signoff sim`` on commit 6fad1a9) the damping unit's tail ran at 0.13 V of drain voltage
+with 18.1 uA against the 34 uA of two core currents, and ``bp`` sat 357 mV under ``vcm``.
+
+The input devices of the units and of the bias core now have four times the W/L (2.4/1 um), which
+halves their overdrive. Each device of a unit has its own tail, and two copies of the core's
+resistor join the two sources. The core's resistor was halved to 8.5 um, so the core still runs
+about 10.5 uA at tt and sets a device's gm to 1/R1, and a unit's transconductance is 1/(2 R1) as
+before, with gm times the degeneration near 1. Half of 1/gm is now poly, so the units follow the
+resistor more closely. The tail bias ``M9`` and its replica ``M16`` follow the new tail and input
+device, and the sinks of ``cmfb`` follow the tail's lower current density. At the same crossing the
+tails now run at 0.36 V against 0.17 V of saturation voltage, and the loads at 0.44 V against 0.24 V.
+
+The common-mode loops needed two more changes. The split tails raised the common-mode resistance of
+``bp`` and the loop gain by about 6 dB, which brought the ``bp`` pole near the pole on ``vcmfb_bp``
+that dominates at code 31, and the ``bp`` loop had 45.3 degrees of phase margin there at tt
+(``stability`` on commit d7f5a8a). Half of C1 split to ground instead of a quarter gave 44.1
+degrees, because at that code the ``bp`` pole is the second one, and was not kept. Sense pairs of
+0.8 um in ``cmfb`` gave 63.2 degrees at tt, but at the hot, low-supply crossing, where ``vcm`` sits
+0.24 V under the supply, their larger gate-source voltage left the sinks of ``cmfb`` in triode and
+``bp`` fell to 0.72 V with no loop gain (``stability`` on commit 4a18448). The tails are now
+L = 1 um at the same W/L, which lowers their output resistance, and the sense pairs 1.2 um wide.
+
+The larger gates of the enabled units add capacitance to ``bp`` and ``lp``, so the centres fell by
+about 6 % (7.78 to 67.16 MHz at tt, ``centres`` on commit 6e9fdc6), and the integrating capacitors
+were sized again for equal margins on the top centre at slow_cold and the largest gap at fast_hot.
+The ratio of the two is 22.9, against 22.8 before. The code steps now shrink by 3.2 % from the first
+to the last at slow_cold and 1.9 % at fast_hot, against 1.5 % before, because the gate capacitors of
+``slice_load`` were sized for the smaller gates. Even steps would gain under 1 % on the largest gap,
+so they were left.
+
+The figures below are from ``signoff sim`` on commit aab6f0e, with schematic blocks and the extracted
+core where a bench holds the core. The centre gain
+H is the gain from vi to ``bp`` at each code's centre over codes 0 to 31, read from the ``centres``
+records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss, 85 C, 1.62 V, RC low
+     - ff, 85 C, 1.62 V, RC low
+   * - Lowest and highest centre (MHz)
+     - 8.245 / 71.075
+     - 6.694 / 57.656
+     - 10.104 / 87.507
+     - 9.305 / 81.862
+     -
+   * - Largest gap (MHz)
+     - 2.058
+     - 1.671
+     - 2.519
+     - 2.357
+     -
+   * - Centre gain H
+     - 0.896 to 0.932
+     - 0.897 to 0.930
+     - 0.875 to 0.925
+     - 0.862 to 0.908
+     -
+   * - Least phase margin (deg)
+     - 59.1
+     - 57.6
+     - 63.2
+     - 83.9
+     - 72.9
+
+The margins are 2.96 % on the top centre at slow_cold and 3.10 % on the largest gap at fast_hot.
+
+Merged slices with the kit's poly resistors
+-------------------------------------------
+
+The first ``depth_low`` runs of the degenerated units read 1.90 dB at tt and 1.87 dB at ss, 85 C,
+1.62 V with RC low (``signoff sim`` on commit aab6f0e). The transient benches merge the slices that
+switch together into one instance of m equal to their count, and the kit's poly resistors ignore m
+in ngspice: one resistor with m = 4 passed the current of one, so a merged group kept the
+degeneration of a single unit while its devices took four times the current, and its transconductance
+at 10 MHz read 37.1 uS against 88.2 uS for four separate units (a scratch deck at tt). The merge in
+``benches/tran.py`` now gives each group a copy of the slice whose ``gm_cell`` holds one resistor for
+each merged unit. ``depth_low`` then reads 31.21 dB and settles in 0.46 us at tt, and 36.04 dB and
+0.54 us at the crossing (``signoff sim`` on commit d822df1, schematic blocks and extracted core). The
+``.ac`` benches keep every slice and were not affected.
