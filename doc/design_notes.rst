@@ -639,6 +639,48 @@ records.
      - 72.9
 
 The margins are 2.96 % on the top centre at slow_cold and 3.10 % on the largest gap at fast_hot.
+The compression of a unit's gm at 100 mV is 0.55, 1.11 and 0.27 % at tt, slow_cold and fast_hot
+(``gm_unit`` on commit d822df1), as with the first units.
+
+The bias outputs that other blocks use moved by these amounts, read from an operating point of the
+channel with the schematic core (a scratch deck through ``signoff sim``, commit 6fad1a9 before and
+d822df1 after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - tt, before / after
+     - slow_cold, before / after
+     - fast_hot, before / after
+   * - ``isum`` (uA)
+     - 10.51 / 10.37
+     - 7.05 / 7.21
+     - 16.12 / 15.16
+   * - ``ilms`` (uA)
+     - 12.41 / 12.25
+     - 8.46 / 8.65
+     - 18.89 / 17.75
+   * - ``vcm`` (V)
+     - 1.316 / 1.308
+     - 1.166 / 1.176
+     - 1.530 / 1.491
+   * - ``vatt_cm`` (V)
+     - 1.181 / 1.175
+     - 1.066 / 1.074
+     - 1.365 / 1.326
+
+The currents spread less because the larger core pair runs nearer moderate inversion. The unit tails
+now carry 23 % less than the core's current at tt (8.1 against 10.4 uA), where the first units
+carried 14 % less: the replica ``M16`` has its gate at ``vcm`` while ``bp`` sits 115 mV under it,
+so the shorter tails see a lower drain voltage than ``M9``. The supply current at the top code is
+6.24 mA at tt (``current`` on commit d822df1).
+
+At ss, 85 C, 1.62 V with RC low ``vcm`` is still 1.380 V, 0.24 V under the supply, because the bias
+makes it from the core current through a resistor and a diode, both of which rise there. The units
+and loads fit, but the sense pairs of ``cmfb`` have little room. A ``vcm`` taken from the supply
+would give room at the low-supply crossings, but it would move ``vcm`` for every block, and it was
+not built.
 
 Merged slices with the kit's poly resistors
 -------------------------------------------
