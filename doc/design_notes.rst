@@ -670,7 +670,9 @@ d822df1 after):
      - 1.066 / 1.074
      - 1.365 / 1.326
 
-The currents spread less because the larger core pair runs nearer moderate inversion. The unit tails
+The currents spread less because the larger core pair runs nearer moderate inversion. The levels
+that the core's own configuration holds on its bias pins were written again by the ``core_bias``
+run on commit 5bdf628, with the same figures. The unit tails
 now carry 23 % less than the core's current at tt (8.1 against 10.4 uA), where the first units
 carried 14 % less: the replica ``M16`` has its gate at ``vcm`` while ``bp`` sits 115 mV under it,
 so the shorter tails see a lower drain voltage than ``M9``. The supply current at the top code is
