@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 500 170 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l25 lab=vcmfb}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l26 lab=vcmfb}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l27 lab=vdd}
-T {eight lp loads at the load length, so balance gives loads half a tail} 460 245 0 0 0.2 0.2 {}
+T {eight lp loads at the load length, so balance gives each load one tail} 460 245 0 0 0.2 0.2 {}
 C {devices/capa.sym} 720 200 0 0 {name=C1 value=2f m=1}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l28 lab=ta}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l29 lab=vss}

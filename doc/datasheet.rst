@@ -388,8 +388,8 @@ following limits are known, and each is listed where it is tracked.
 - At ss, 85 C, 1.62 V with resistors and capacitors at their low corner the biquad of commit abaa785
   did not resonate, and at ff, 85 C, 1.62 V with them low its ``lp`` common-mode loop had 40.5
   degrees of phase margin, against 45 (``make crossed`` on that commit). The degenerated units of
-  commit aab6f0e mend both on the schematic: ``centres``, ``stability`` and ``depth_low`` at the first
-  crossing and ``stability`` at the second meet their rows (``doc/crossed_corners.rst``), but ``make
+  commit aab6f0e mend both: each bench of ``make crossed`` at the first crossing and ``stability`` at
+  the second meet their rows when run one at a time (``doc/crossed_corners.rst``), but ``make
   crossed`` has not been run whole on them, and both items stay in ``signoff/pending`` until it is.
 - At ff, -20 C, 1.98 V with resistors and capacitors high, the loop at the lowest code settles in
   1.81 us, near the 2 us limit, because of a drift from the integrator's integral node after the

@@ -678,6 +678,46 @@ carried 14 % less: the replica ``M16`` has its gate at ``vcm`` while ``bp`` sits
 so the shorter tails see a lower drain voltage than ``M9``. The supply current at the top code is
 6.24 mA at tt (``current`` on commit d822df1).
 
+The other benches that the change bears on read as follows (``signoff sim`` on commits d822df1 to
+519d94f, which hold the circuit of aab6f0e and the same benches, schematic blocks and extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss, 85 C, 1.62 V, RC low
+   * - ``depth_low``, depth (dB) and settling (us)
+     - 31.21 and 0.46
+     - 29.35 and 0.43
+     - 33.41 and 0.55
+     - 36.04 and 0.54
+   * - ``depth_top``, depth (dB) and settling (us)
+     - 27.32 and 0.57
+     - 25.26 and 0.61
+     - not run
+     - not run
+   * - ``passband``, lowest / highest gain (dB)
+     - -0.41 / +0.22
+     - -0.53 / +0.28
+     - -0.40 / +0.07
+     - -0.54 / -0.12
+   * - ``startup``, slowest line (us)
+     - 4.68
+     - 5.23
+     - 3.88
+     - 2.59
+
+``depth_top`` at slow_cold fell from 26.21 dB (CI run of cb40d6c) to 25.26 dB, 0.26 dB over the
+25 dB that the project keeps against the 20 dB limit. Why it fell was not looked into.
+
+With the start-up device left out (the planted fault, applied to a copy of commit aab6f0e)
+``startup`` reads 22.62 us at tt, the record's length, because the start held in the zero-current
+state never settles.
+
 At ss, 85 C, 1.62 V with RC low ``vcm`` is still 1.380 V, 0.24 V under the supply, because the bias
 makes it from the core current through a resistor and a diode, both of which rise there. The units
 and loads fit, but the sense pairs of ``cmfb`` have little room. A ``vcm`` taken from the supply
