@@ -106,7 +106,7 @@ extracted core where a bench holds the core):
      - 2.59 (commit 519d94f)
 
 At ff, -20 C, 1.98 V, RC high ``stability`` reads 52.4 degrees least (commit 519d94f), against 47.1
-in the table above. ``make crossed`` has not been run whole since, so the benches marked not run, and
+in the table above, and at ss, -20 C, 1.98 V, RC high 55.1 degrees (commit cc99f02), against 60.4. ``make crossed`` has not been run whole since, so the benches marked not run, and
 the other benches at the two cold crossings, still hold the figures of the table above, which came
 from the earlier design.
 
