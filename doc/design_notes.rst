@@ -716,7 +716,7 @@ core):
 settles in 0.36 us (``signoff sim`` on commit 693aeca), so the stretch row of 30 dB at tt is now
 missed. ``model_check`` at tt reads 36.45 dB for the channel extrapolated to a zero step, against
 37.05 before, and the model is within 0.47 dB of it (same commit). Why the depths fell was not looked
-into: the model's parameters were not made again, and its agreement still holds.
+into. The model's parameters were not made again, and the model still agrees within 0.47 dB.
 
 With the start-up device left out (the planted fault, applied to a copy of commit aab6f0e)
 ``startup`` reads 22.62 us at tt, the record's length, because the start held in the zero-current
