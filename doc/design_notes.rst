@@ -635,3 +635,184 @@ between +16 and +18 mV: the coupling into cmp_xp fell to 1.23 and 0.93 fF, and t
 stayed at 1.7 fF. In the comparator_p row's gate channel cmp_clk takes the first track, cmp_op the
 fourth and cmp_on the fifth. Taking the offset out needs cmp_clk shielded from both couples, for
 example by a supply track beside it, and the layout's later redraw is the place for it.
+
+Biquad without resonance when hot on a low supply
+-------------------------------------------------
+
+At ss, 85 C, 1.62 V with resistors and capacitors low, the band-pass response had no phase crossing
+at codes 0 to 4. The constant-gm core holds a device's gm at 1/R, so its current rises as the mobility
+and the poly fall, and the 0.6/1 um input pairs needed 0.36 V of saturation voltage on a gate-source
+voltage of 0.92 V. With 0.38 V for their 4/2 um tails and 0.25 V for the ``bp`` loads, no common-mode
+level of ``bp`` fitted under 1.62 V. In an operating point of the channel at code 0 (a scratch deck
+through ``signoff sim`` on commit 6fad1a9) the damping unit's tail ran at 0.13 V of drain voltage
+with 18.1 uA against the 34 uA of two core currents, and ``bp`` sat 357 mV under ``vcm``.
+
+The input devices of the units and of the bias core now have four times the W/L (2.4/1 um), which
+halves their overdrive. Each device of a unit has its own tail, and two copies of the core's
+resistor join the two sources. The core's resistor was halved to 8.5 um, so the core still runs
+about 10.5 uA at tt and sets a device's gm to 1/R1, and a unit's transconductance is 1/(2 R1) as
+before, with gm times the degeneration near 1. Half of 1/gm is now poly, so the units follow the
+resistor more closely. The tail bias ``M9`` and its replica ``M16`` follow the new tail and input
+device, and the sinks of ``cmfb`` follow the tail's lower current density. At the same crossing the
+tails now run at 0.36 V against 0.17 V of saturation voltage, and the loads at 0.44 V against 0.24 V.
+
+The common-mode loops needed two more changes. The split tails raised the common-mode resistance of
+``bp`` and the loop gain by about 6 dB, which brought the ``bp`` pole near the pole on ``vcmfb_bp``
+that dominates at code 31, and the ``bp`` loop had 45.3 degrees of phase margin there at tt
+(``stability`` on commit d7f5a8a). Half of C1 split to ground instead of a quarter gave 44.1
+degrees, because at that code the ``bp`` pole is the second one, and was not kept. Sense pairs of
+0.8 um in ``cmfb`` gave 63.2 degrees at tt, but at the hot, low-supply crossing, where ``vcm`` sits
+0.24 V under the supply, their larger gate-source voltage left the sinks of ``cmfb`` in triode and
+``bp`` fell to 0.72 V with no loop gain (``stability`` on commit 4a18448). The tails are now
+L = 1 um at the same W/L, which lowers their output resistance, and the sense pairs 1.2 um wide.
+
+The larger gates of the enabled units add capacitance to ``bp`` and ``lp``, so the centres fell by
+about 6 % (7.78 to 67.16 MHz at tt, ``centres`` on commit 6e9fdc6), and the integrating capacitors
+were sized again for equal margins on the top centre at slow_cold and the largest gap at fast_hot.
+The ratio of the two is 22.9, against 22.8 before. The code steps now shrink by 3.2 % from the first
+to the last at slow_cold and 1.9 % at fast_hot, against 1.5 % before, because the gate capacitors of
+``slice_load`` were sized for the smaller gates. Even steps would gain under 1 % on the largest gap,
+so they were left.
+
+The figures below are from ``signoff sim`` on commit aab6f0e, with schematic blocks and the extracted
+core where a bench holds the core. The centre gain
+H is the gain from vi to ``bp`` at each code's centre over codes 0 to 31, read from the ``centres``
+records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss, 85 C, 1.62 V, RC low
+     - ff, 85 C, 1.62 V, RC low
+   * - Lowest and highest centre (MHz)
+     - 8.245 / 71.075
+     - 6.694 / 57.656
+     - 10.104 / 87.507
+     - 9.305 / 81.862
+     -
+   * - Largest gap (MHz)
+     - 2.058
+     - 1.671
+     - 2.519
+     - 2.357
+     -
+   * - Centre gain H
+     - 0.896 to 0.932
+     - 0.897 to 0.930
+     - 0.875 to 0.925
+     - 0.862 to 0.908
+     -
+   * - Least phase margin (deg)
+     - 59.1
+     - 57.6
+     - 63.2
+     - 83.9
+     - 72.9
+
+The margins are 2.96 % on the top centre at slow_cold and 3.10 % on the largest gap at fast_hot.
+The compression of a unit's gm at 100 mV is 0.55, 1.11 and 0.27 % at tt, slow_cold and fast_hot
+(``gm_unit`` on commit d822df1), as with the first units.
+
+The bias outputs that other blocks use moved by these amounts, read from an operating point of the
+channel with the schematic core (a scratch deck through ``signoff sim``, commit 6fad1a9 before and
+d822df1 after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - tt, before / after
+     - slow_cold, before / after
+     - fast_hot, before / after
+   * - ``isum`` (uA)
+     - 10.51 / 10.37
+     - 7.05 / 7.21
+     - 16.12 / 15.16
+   * - ``ilms`` (uA)
+     - 12.41 / 12.25
+     - 8.46 / 8.65
+     - 18.89 / 17.75
+   * - ``vcm`` (V)
+     - 1.316 / 1.308
+     - 1.166 / 1.176
+     - 1.530 / 1.491
+   * - ``vatt_cm`` (V)
+     - 1.181 / 1.175
+     - 1.066 / 1.074
+     - 1.365 / 1.326
+
+The currents spread less because the larger core pair runs nearer moderate inversion. The levels
+that the core's own configuration holds on its bias pins were written again by the ``core_bias``
+run on commit 5bdf628, with the same figures. The unit tails
+now carry 23 % less than the core's current at tt (8.1 against 10.4 uA), where the first units
+carried 14 % less: the replica ``M16`` has its gate at ``vcm`` while ``bp`` sits 115 mV under it,
+so the shorter tails see a lower drain voltage than ``M9``. The supply current at the top code is
+6.24 mA at tt (``current`` on commit d822df1).
+
+The other benches that the change bears on read as follows (``signoff sim`` on commits d822df1 to
+519d94f, which hold the circuit of aab6f0e and the same benches, schematic blocks and extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - ss, 85 C, 1.62 V, RC low
+   * - ``depth_low``, depth (dB) and settling (us)
+     - 31.21 and 0.46
+     - 29.35 and 0.43
+     - 33.41 and 0.55
+     - 36.04 and 0.54
+   * - ``depth_top``, depth (dB) and settling (us)
+     - 27.32 and 0.57
+     - 25.26 and 0.61
+     - not run
+     - not run
+   * - ``passband``, lowest / highest gain (dB)
+     - -0.41 / +0.22
+     - -0.53 / +0.28
+     - -0.40 / +0.07
+     - -0.54 / -0.12
+   * - ``startup``, slowest line (us)
+     - 4.68
+     - 5.23
+     - 3.88
+     - 2.59
+
+``depth_top`` at slow_cold fell from 26.21 dB (CI run of cb40d6c) to 25.26 dB, 0.26 dB over the
+25 dB that the project keeps against the 20 dB limit. ``notch`` at tt fell from 30.09 to 28.84 dB and
+settles in 0.36 us (``signoff sim`` on commit 693aeca), so the stretch row of 30 dB at tt is now
+missed. ``model_check`` at tt reads 36.45 dB for the channel extrapolated to a zero step, against
+37.05 before, and the model is within 0.47 dB of it (same commit). Why the depths fell was not looked
+into. The model's parameters were not made again, and the model still agrees within 0.47 dB.
+
+With the start-up device left out (the planted fault, applied to a copy of commit aab6f0e)
+``startup`` reads 22.62 us at tt, the record's length, because the start held in the zero-current
+state never settles.
+
+At ss, 85 C, 1.62 V with RC low ``vcm`` is still 1.380 V, 0.24 V under the supply, because the bias
+makes it from the core current through a resistor and a diode, both of which rise there. The units
+and loads fit, but the sense pairs of ``cmfb`` have little room. A ``vcm`` taken from the supply
+would give room at the low-supply crossings, but it would move ``vcm`` for every block, and it was
+not built.
+
+Merged slices with the kit's poly resistors
+-------------------------------------------
+
+The first ``depth_low`` runs of the degenerated units read 1.90 dB at tt and 1.87 dB at ss, 85 C,
+1.62 V with RC low (``signoff sim`` on commit aab6f0e). The transient benches merge the slices that
+switch together into one instance of m equal to their count, and the kit's poly resistors ignore m
+in ngspice: one resistor with m = 4 passed the current of one, so a merged group kept the
+degeneration of a single unit while its devices took four times the current, and its transconductance
+at 10 MHz read 37.1 uS against 88.2 uS for four separate units (a scratch deck at tt). The merge in
+``benches/tran.py`` now gives each group a copy of the slice whose ``gm_cell`` holds one resistor for
+each merged unit. ``depth_low`` then reads 31.21 dB and settles in 0.46 us at tt, and 36.04 dB and
+0.54 us at the crossing (``signoff sim`` on commit d822df1, schematic blocks and extracted core). The
+``.ac`` benches keep every slice and were not affected.
