@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 260 170 0 0 {name=l16 lab=out_p}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l17 lab=s2}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l18 lab=vi_n}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=1.62 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=1.67 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l20 lab=s2}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l21 lab=s1}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l22 lab=vss}
@@ -86,11 +86,11 @@ C {devices/lab_pin.sym} 480 370 0 0 {name=l43 lab=sb}
 C {devices/lab_pin.sym} 480 430 0 0 {name=l44 lab=sa}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l45 lab=vss}
 T {146 Ohm, so gm times half of it is near 1} 460 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l46 lab=sa}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l47 lab=sb}
 T {zero on R5, so the two paths stay in phase} 700 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=C14 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=C14 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l48 lab=sb}
 C {devices/lab_pin.sym} 960 430 0 0 {name=l49 lab=sa}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M13 L=0.5 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
