@@ -575,7 +575,9 @@ with no capacitor across R5. C13 and C14 put a zero on R5. At 13 um square the t
 commit db97373). At 15 um the band-pass path leads by 0.19, 0.37 and 0.55 degrees at 30, 60 and
 90 MHz at tt, and ``notch`` reads 33.08 dB (on commit cbb6eb4). That lead cancels part of the lag of the biquad's copy,
 which includes the numerical lag of the benches' step ("Depth limited by the simulation step"), so
-part of the 1.4 dB it gains is the bench's own.
+part of the 1.4 dB it gains is the bench's own. Extrapolated to a zero step the channel reads
+49.73 dB at the centre of code 15 at tt and the model 49.90 dB (``model_check`` on commit cbb6eb4),
+where the channel read 37.05 dB with the former summer (CI run of cb40d6c).
 
 Hold edges on the DAC's reference
 ---------------------------------
