@@ -395,11 +395,10 @@ following limits are known, and each is listed where it is tracked.
 - At ff, -20 C, 1.98 V with resistors and capacitors high, the loop at the lowest code settles in
   1.81 us, near the 2 us limit, because of a drift from the integrator's integral node after the
   hold is released (``signoff sim`` on commit 50adca2).
-- With the loop settled on a 100 mV tone at the centre of code 15 at tt, the output's third harmonic
-  reads -52.4 dBV, 33.6 dB above its level with the notch disabled and 2.5 dB under the residual
-  tone (the ``notch`` record of the CI run of cb40d6c, schematic blocks and extracted core). It is
-  made by the summer's band-pass pair, which has no degeneration, and no row of the specification
-  bounds it.
+- With the loop settled on a 100 mV tone at the centre of code 15, the output's third harmonic is
+  52.4, 48.7 and 53.2 dB under the input tone at tt, slow_cold and fast_hot (``notch.h3_dbc``,
+  ``signoff sim`` on commit cbb6eb4, schematic blocks and extracted core). It is made by the summer's
+  degenerated band-pass pair, and no row of the specification bounds it.
 - The loop's gain falls with the square of the interferer's amplitude. The model gives 19.4 dB of
   depth at 5 mV and 27.1 dB at 10 mV at the centre of code 15 at tt, against 37.1 dB at 20 mV
   (``model/README.md``).

@@ -563,6 +563,13 @@ Two followers with their gates on out_p and out_n and their sources tied acted a
 output swing switched. They put a second harmonic on the diodes' common node, which moved the
 band-pass pair's drains, and gave -48.4 dB at vatt = 0 at tt in the block run.
 
+Each load now carries 0.78 mA of the band-pass path at tt, against about 0.56 mA of band-pass and
+dummy current before, so the output's common mode is about 76 mV lower (1.303 against 1.379 V at tt
+in the block run). The multiplier takes the output through its coupling capacitors, so only the next
+stage sees the shift. The summer draws less than before, because the tails under the band-pass and
+dummy pairs and the fourfold gain-control mirrors are gone: ``current`` reads 6.31 mA at tt against
+6.56 mA (``signoff sim`` on commit cbb6eb4).
+
 The steering devices are L = 0.2 um. At L = 0.15 um their output conductance moved the vi gain by
 19 % over vatt of -0.4 to +0.4 V, and the output conductance of the dump devices, which carry the
 whole current with the notch off, lowered the vi gain with the notch off by 7 %. R3 is now
