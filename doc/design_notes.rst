@@ -570,6 +570,10 @@ stage sees the shift. The summer draws less than before, because the tails under
 dummy pairs and the fourfold gain-control mirrors are gone: ``current`` reads 6.31 mA at tt against
 6.56 mA (``signoff sim`` on commit cbb6eb4).
 
+The degenerated pair is three times wider than the former one, and its gates add to the load on
+``bp``. The highest centre at slow_cold fell from 57.47 to 57.14 MHz against the 56 MHz limit
+(``centres``, CI run of cb40d6c and ``signoff sim`` on commit cbb6eb4).
+
 The steering devices are L = 0.2 um. At L = 0.15 um their output conductance moved the vi gain by
 19 % over vatt of -0.4 to +0.4 V, and the output conductance of the dump devices, which carry the
 whole current with the notch off, lowered the vi gain with the notch off by 7 %. R3 is now
