@@ -30,7 +30,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 480 0 0 0 {name=R6 L=30 model=res_high_po_
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l6 lab=out_p}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l7 lab=ocm}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l8 lab=vss}
-T {output common mode, 31 kOhm each, 0.6 % of the load} 460 45 0 0 0.2 0.2 {}
+T {output common mode, 31 kOhm each, 1 % of the gain} 460 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 0 0 0 {name=R7 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 lab=out_n}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l10 lab=ocm}
@@ -89,7 +89,7 @@ T {146 Ohm, so gm times half of it is near 1} 460 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l46 lab=sa}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l47 lab=sb}
-T {zero on R5, so the two paths stay in phase} 700 445 0 0 0.2 0.2 {}
+T {zero on R5, the two paths within 0.6 degrees up to 90 MHz} 700 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=C14 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l48 lab=sb}
 C {devices/lab_pin.sym} 960 430 0 0 {name=l49 lab=sa}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 260 570 0 0 {name=l62 lab=out_n}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l63 lab=db}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l64 lab=gs}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l65 lab=vss}
-T {wide for a low Vds, which the band-pass pair gets} 220 645 0 0 0.2 0.2 {}
+T {wide for a low Vgs, which leaves the band-pass pair its Vds} 220 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 600 0 0 {name=M9 L=0.2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l66 lab=out_p}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l67 lab=da}

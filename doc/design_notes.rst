@@ -557,7 +557,7 @@ The first version hung the two diodes on a follower of vcm. At fast_hot vcm (1.5
 output's common mode (about 1.38 V), so the dump devices' gates ended 0.33 V above their drains and
 the devices entered triode. With the notch off the vi gain fell to 0.80 at vatt = 0.2 V and to 0.24
 at 0.4 V (block run at fast_hot). The follower M29 now takes its gate from the output's common mode
-through R6 and R7 (31 kohm each, 0.6 % of the load), so the steering gates sit 0.13 to 0.21 V above
+through R6 and R7 (31 kohm each, which lower the gain by 1 %), so the steering gates sit 0.13 to 0.21 V above
 the output at every corner, and the band-pass pair keeps 0.25 to 0.31 V of drain-source voltage. Two
 followers with their gates on out_p and out_n and their sources tied acted as a pair that the output
 swing switched. They put a second harmonic on the diodes' common node, which moved the band-pass
