@@ -540,8 +540,8 @@ summer's band-pass pair made it: LVT devices of W = 26 um and L = 0.15 um with n
 gm/Id of 12 to 17, whose gain was set by their tail current, so that their linearity also fell as
 vatt lowered the gain. A block run of the summer alone at tt (a scratch deck, not in the tree: isum
 and the input levels set by hand near the channel's operating point, the band-pass inputs driven
-with 84 mV differential at 39 MHz, vi held at vcm) gave the path's third harmonic as -30.0, -34.0 and
--37.7 dB of its fundamental at vatt of -0.3, 0 and +0.3 V, and -27.1 dB at -0.3 V at slow_cold.
+with 84 mV differential at 39 MHz, vi held at vcm) gave the path's third harmonic as -30.0, -34.0
+and -37.7 dB of its fundamental at vatt of -0.3, 0 and +0.3 V, and -27.1 dB at -0.3 V at slow_cold.
 
 The pair (M5, M6, W = 80 um) now has split tails of 60 times the bias diode and 146 ohm of poly (R5)
 between its sources, so gm times half of R5 is near 1. Its gain is set by steering instead of by its
@@ -557,11 +557,11 @@ The first version hung the two diodes on a follower of vcm. At fast_hot vcm (1.5
 output's common mode (about 1.38 V), so the dump devices' gates ended 0.33 V above their drains and
 the devices entered triode. With the notch off the vi gain fell to 0.80 at vatt = 0.2 V and to 0.24
 at 0.4 V (block run at fast_hot). The follower M29 now takes its gate from the output's common mode
-through R6 and R7 (31 kohm each, which lower the gain by 1 %), so the steering gates sit 0.13 to 0.21 V above
-the output at every corner, and the band-pass pair keeps 0.25 to 0.31 V of drain-source voltage. Two
-followers with their gates on out_p and out_n and their sources tied acted as a pair that the output
-swing switched. They put a second harmonic on the diodes' common node, which moved the band-pass
-pair's drains, and gave -48.4 dB at vatt = 0 at tt in the block run.
+through R6 and R7 (31 kohm each, which lower the gain by 1 %), so the steering gates sit 0.13 to
+0.21 V above the output at every corner, and the band-pass pair keeps 0.25 to 0.31 V of drain-source
+voltage. Two followers with their gates on out_p and out_n and their sources tied acted as a pair
+that the output swing switched. They put a second harmonic on the diodes' common node, which moved
+the band-pass pair's drains, and gave -48.4 dB at vatt = 0 at tt in the block run.
 
 Each load now carries 0.78 mA of the band-pass path at tt, against about 0.56 mA of band-pass and
 dummy current before, so the output's common mode is about 76 mV lower (1.303 against 1.379 V at tt
@@ -576,15 +576,15 @@ The degenerated pair is three times wider than the former one, and its gates add
 
 The steering devices are L = 0.2 um. At L = 0.15 um their output conductance moved the vi gain by
 19 % over vatt of -0.4 to +0.4 V (block run), and the output conductance of the dump devices, which
-carry the whole current with the notch off, lowered the vi gain with the notch off by 7 %. R3 is now L = 1.67 um
-instead of 2.12 um, which returns the vi gain with the notch off to its former level and centres the
-passband over the three corners.
+carry the whole current with the notch off, lowered the vi gain with the notch off by 7 %. R3 is now
+L = 1.67 um instead of 2.12 um, which returns the vi gain with the notch off to its former level and
+centres the passband over the three corners.
 
 The band-pass path lagged the vi path by 0.6 degrees at 30 MHz and 1.7 at 90 MHz in the block run
 with no capacitor across R5. C13 and C14 put a zero on R5. At 13 um square the two paths were within
 0.06 degrees of each other from 30 to 120 MHz at tt, and ``notch`` read 31.63 dB (``signoff sim`` on
-commit db97373). At 15 um the band-pass path leads by 0.19, 0.37 and 0.55 degrees at 30, 60 and
-90 MHz at tt, and ``notch`` reads 33.08 dB (on commit cbb6eb4). That lead cancels part of the lag of
+commit db97373). At 15 um the band-pass path leads by 0.19, 0.37 and 0.55 degrees at 30, 60 and 90
+MHz at tt, and ``notch`` reads 33.08 dB (on commit cbb6eb4). That lead cancels part of the lag of
 the biquad's copy, which includes the numerical lag of the benches' step ("Depth limited by the
 simulation step"), so part of the 1.4 dB it gains is the bench's own. Extrapolated to a zero step
 the channel reads 49.73 dB at the centre of code 15 at tt and the model 49.90 dB (``model_check`` on
