@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 260 170 0 0 {name=l16 lab=out_p}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l17 lab=s2}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l18 lab=vi_n}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=1.67 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=1.97 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l20 lab=s2}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l21 lab=s1}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l22 lab=vss}
@@ -86,11 +86,11 @@ C {devices/lab_pin.sym} 480 370 0 0 {name=l43 lab=sb}
 C {devices/lab_pin.sym} 480 430 0 0 {name=l44 lab=sa}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l45 lab=vss}
 T {146 Ohm, so gm times half of it is near 1} 460 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C13 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l46 lab=sa}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l47 lab=sb}
 T {zero on R5, the two paths within 0.6 degrees up to 90 MHz} 700 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=C14 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=C14 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l48 lab=sb}
 C {devices/lab_pin.sym} 960 430 0 0 {name=l49 lab=sa}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M13 L=0.5 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -116,24 +116,24 @@ C {devices/lab_pin.sym} 260 630 0 0 {name=l63 lab=db}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l64 lab=gs}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l65 lab=vss}
 T {wide for a low Vgs, which leaves the band-pass pair its Vds} 220 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 600 0 0 {name=M9 L=0.2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 600 0 0 {name=M9 L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l66 lab=out_p}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l67 lab=da}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l68 lab=gd}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l69 lab=vss}
-T {dump share, half to each output} 460 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 600 0 0 {name=M10 L=0.2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {dump share, half to each output, so the loads carry the same current for any vatt} 460 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 600 0 0 {name=M10 L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 570 0 0 {name=l70 lab=out_n}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l71 lab=da}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l72 lab=gd}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l73 lab=vss}
-T {so the load current does not move with vatt or notch_on} 700 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 600 0 0 {name=M25 L=0.2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {long, so the vi gain does not step when the notch is turned off} 700 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 600 0 0 {name=M25 L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 0 {name=l74 lab=out_p}
 C {devices/lab_pin.sym} 980 630 0 0 {name=l75 lab=db}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l76 lab=gd}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M26 L=0.2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M26 L=0.5 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l78 lab=out_n}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l79 lab=db}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l80 lab=gd}
@@ -190,11 +190,11 @@ C {devices/lab_pin.sym} 260 970 0 0 {name=l114 lab=pb}
 C {devices/lab_pin.sym} 260 1030 0 0 {name=l115 lab=t2b}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l116 lab=vatt_n}
 C {devices/lab_pin.sym} 260 1000 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 480 1000 0 0 {name=R4 L=2.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 1000 0 0 {name=R4 L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 970 0 0 {name=l118 lab=t2b}
 C {devices/lab_pin.sym} 480 1030 0 0 {name=l119 lab=t2}
 C {devices/lab_pin.sym} 460 1000 0 0 {name=l120 lab=vss}
-T {3.5 kOhm, gain near 1/V} 460 1045 0 0 0.2 0.2 {}
+T {3.1 kOhm, gain near 1/V} 460 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=M19 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 970 0 0 {name=l121 lab=t2}
 C {devices/lab_pin.sym} 740 1030 0 0 {name=l122 lab=vss}
