@@ -575,20 +575,28 @@ The degenerated pair is three times wider than the former one, and its gates add
 (``centres``, CI run of cb40d6c and ``signoff sim`` on commit cbb6eb4).
 
 The steering devices are L = 0.2 um. At L = 0.15 um their output conductance moved the vi gain by
-19 % over vatt of -0.4 to +0.4 V (block run), and the output conductance of the dump devices, which
-carry the whole current with the notch off, lowered the vi gain with the notch off by 7 %. R3 is now
-L = 1.67 um instead of 2.12 um, which returns the vi gain with the notch off to its former level and
-centres the passband over the three corners.
+19 % over vatt of -0.4 to +0.4 V (block run). Dump devices of L = 0.2 um, which carry the whole
+current with the notch off, made the vi gain with the notch off 3.7 % lower than with it on at tt
+(``model_check`` on commit cbb6eb4), where the former summer's was 9.3 % higher. The depth benches
+divide by the output with the notch off, so every depth then read about 1 dB lower for the same
+cancellation: ``depth_mid`` at tt read 13.24 dB against 13.88 before (``signoff sim`` on commit
+cbb6eb4, CI run of cb40d6c), with both centres 0.6 % lower. The dump devices are now L = 0.5 um and
+twice as wide, which leaves a step of +1.6 % in the block run. R3 is L = 1.97 um instead of 2.12 um,
+to centre the passband over the three corners, and R4 is L = 2.2 um, so that the gain still changes
+by about 1 per volt of vatt.
 
 The band-pass path lagged the vi path by 0.6 degrees at 30 MHz and 1.7 at 90 MHz in the block run
-with no capacitor across R5. C13 and C14 put a zero on R5. At 13 um square the two paths were within
-0.06 degrees of each other from 30 to 120 MHz at tt, and ``notch`` read 31.63 dB (``signoff sim`` on
-commit db97373). At 15 um the band-pass path leads by 0.19, 0.37 and 0.55 degrees at 30, 60 and 90
-MHz at tt, and ``notch`` reads 33.08 dB (on commit cbb6eb4). That lead cancels part of the lag of
-the biquad's copy, which includes the numerical lag of the benches' step ("Depth limited by the
-simulation step"), so part of the 1.4 dB it gains is the bench's own. Extrapolated to a zero step
-the channel reads 49.73 dB at the centre of code 15 at tt and the model 49.90 dB (``model_check`` on
-commit cbb6eb4), where the channel read 37.05 dB with the former summer (CI run of cb40d6c).
+with no capacitor across R5. C13 and C14 put a zero on R5. With the short dump devices, at 13 um
+square the two paths were within 0.06 degrees of each other from 30 to 120 MHz at tt, and ``notch``
+read 31.63 dB (``signoff sim`` on commit db97373). At 15 um the band-pass path led by 0.19, 0.37 and
+0.55 degrees at 30, 60 and 90 MHz, and ``notch`` read 33.08 dB (on commit cbb6eb4). That lead
+cancels part of the lag of the biquad's copy, which includes the numerical lag of the benches' step
+("Depth limited by the simulation step"), so part of what it gains is the bench's own. Extrapolated
+to a zero step the channel read 49.73 dB at the centre of code 15 at tt and the model 49.90 dB
+(``model_check`` on commit cbb6eb4), where the channel read 37.05 dB with the former summer (CI run
+of cb40d6c). The long dump devices add their capacitance at the pair's drains, and C13 is now 16 um
+square. ``notch`` at tt reads 32.53 dB with the third harmonic 50.1 dB under the input tone
+(``signoff sim`` on commit 2cbb289).
 
 Hold edges on the DAC's reference
 ---------------------------------
