@@ -396,8 +396,8 @@ following limits are known, and each is listed where it is tracked.
   1.81 us, near the 2 us limit, because of a drift from the integrator's integral node after the
   hold is released (``signoff sim`` on commit 50adca2).
 - With the loop settled on a 100 mV tone at the centre of code 15, the output's third harmonic is
-  52.4, 48.7 and 53.2 dB under the input tone at tt, slow_cold and fast_hot (``notch.h3_dbc``,
-  ``signoff sim`` on commit cbb6eb4, schematic blocks and extracted core). It is made by the summer's
+  50.1, 46.2 and 52.2 dB under the input tone at tt, slow_cold and fast_hot (``notch.h3_dbc``,
+  ``signoff sim`` on commit 2cbb289, schematic blocks and extracted core). It is made by the summer's
   degenerated band-pass pair, and no row of the specification bounds it.
 - The loop's gain falls with the square of the interferer's amplitude. The model gives 19.4 dB of
   depth at 5 mV and 27.1 dB at 10 mV at the centre of code 15 at tt, against 37.1 dB at 20 mV

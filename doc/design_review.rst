@@ -244,8 +244,8 @@ the channel at tt. The cases below held for that design. Figures in the fix colu
      - serious
      - The band-pass pair is degenerated (146 ohm between split tails) and its gain is set by steering
        its current between the outputs and a dump that feeds both outputs equally. The settled third
-       harmonic is 52.4, 48.7 and 53.2 dB under the input tone at tt, slow_cold and fast_hot
-       (``signoff sim`` of ``notch`` on commit cbb6eb4), where it was 32.1 dB under at tt.
+       harmonic is 50.1, 46.2 and 52.2 dB under the input tone at tt, slow_cold and fast_hot
+       (``signoff sim`` of ``notch`` on commit 2cbb289), where it was 32.1 dB under at tt.
      - ``notch.h3_dbc`` and the depth benches' ``h3_dbc``, printed at every corner
    * - At ss, 85 C, 1.62 V with resistors and capacitors low the biquad stops resonating, because the
        units' tails leave saturation.

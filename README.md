@@ -61,7 +61,7 @@ The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machi
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
-The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone, near 117 MHz, reads -52.4 dBV, 32.1 dB under the input tone and 2.5 dB under the residual tone (-49.8 dBV). It came from the summer's band-pass pair, which then had no degeneration. With the degenerated band-pass path of commit cbb6eb4, whose gain is set by steering its signal current, the settled third harmonic is 52.4, 48.7 and 53.2 dB under the input tone at tt, slow_cold and fast_hot (`notch.h3_dbc`, `signoff sim` on that commit). No row of the specification bounds it.
+The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone, near 117 MHz, reads -52.4 dBV, 32.1 dB under the input tone and 2.5 dB under the residual tone (-49.8 dBV). It came from the summer's band-pass pair, which then had no degeneration. With the degenerated band-pass path of commit 2cbb289, whose gain is set by steering its signal current, the settled third harmonic is 50.1, 46.2 and 52.2 dB under the input tone at tt, slow_cold and fast_hot (`notch.h3_dbc`, `signoff sim` on that commit). No row of the specification bounds it.
 
 ![Output spectrum at tt, code 15](doc/notch_spectrum_tt.png)
 
