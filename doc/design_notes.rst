@@ -550,8 +550,9 @@ output, and two half-width devices (M9, M10, M25, M26) that pass the rest half t
 current in each load is therefore the same for every vatt and with the notch off, and the dummy pair
 is gone. The steering gates sit on the diodes M27 and M28, which carry half of the currents of the
 gain-control pair, so vatt sets the share and never the current through the degenerated pair. With
-the notch off M31 shorts the signal diode, and the whole current goes to the dump devices. The same
-block run now gives -51.6, -50.8 and -49.7 dB at vatt of -0.3, 0 and +0.3 V at tt.
+the notch off M31 shorts the signal diode, and the whole current goes to the dump devices. With the
+short dump devices of the first version (below) the same block run gave -51.6, -50.8 and -49.7 dB at
+vatt of -0.3, 0 and +0.3 V at tt.
 
 The first version hung the two diodes on a follower of vcm. At fast_hot vcm (1.53 V) sits above the
 output's common mode (about 1.38 V), so the dump devices' gates ended 0.33 V above their drains and
@@ -596,7 +597,10 @@ to a zero step the channel read 49.73 dB at the centre of code 15 at tt and the 
 (``model_check`` on commit cbb6eb4), where the channel read 37.05 dB with the former summer (CI run
 of cb40d6c). The long dump devices add their capacitance at the pair's drains, and C13 is now 16 um
 square. ``notch`` at tt reads 32.53 dB with the third harmonic 50.1 dB under the input tone
-(``signoff sim`` on commit 2cbb289).
+(``signoff sim`` on commit 2cbb289). The long dump devices cost linearity, because with steering
+devices of two lengths the share now depends a little on the pair's current: at slow_cold the
+settled third harmonic rose from 48.7 to 46.2 dB under the input tone (``notch`` on commits cbb6eb4
+and 2cbb289), 1.2 dB inside the -45 dBc aimed at.
 
 Hold edges on the DAC's reference
 ---------------------------------
