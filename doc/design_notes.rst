@@ -600,7 +600,7 @@ square. ``notch`` at tt reads 32.53 dB with the third harmonic 50.1 dB under the
 (``signoff sim`` on commit 2cbb289). The long dump devices cost linearity, because with steering
 devices of two lengths the share now depends a little on the pair's current: at slow_cold the
 settled third harmonic rose from 48.7 to 46.2 dB under the input tone (``notch`` on commits cbb6eb4
-and 2cbb289), 1.2 dB inside the -45 dBc aimed at.
+and 2cbb289), 1.2 dB inside the -45 dBc that the review holds it to.
 
 Hold edges on the DAC's reference
 ---------------------------------
