@@ -597,10 +597,11 @@ to a zero step the channel read 49.73 dB at the centre of code 15 at tt and the 
 (``model_check`` on commit cbb6eb4), where the channel read 37.05 dB with the former summer (CI run
 of cb40d6c). The long dump devices add their capacitance at the pair's drains, and C13 is now 16 um
 square. ``notch`` at tt reads 32.53 dB with the third harmonic 50.1 dB under the input tone
-(``signoff sim`` on commit 2cbb289). The long dump devices cost linearity, because with steering
-devices of two lengths the share now depends a little on the pair's current: at slow_cold the
-settled third harmonic rose from 48.7 to 46.2 dB under the input tone (``notch`` on commits cbb6eb4
-and 2cbb289), 1.2 dB inside the -45 dBc that the review holds it to.
+(``signoff sim`` on commit 2cbb289), and extrapolated to a zero step the channel reads 45.10 dB and
+the model 46.42 dB (``model_check`` on the same commit). The long dump devices cost linearity,
+because with steering devices of two lengths the share now depends a little on the pair's current:
+at slow_cold the settled third harmonic rose from 48.7 to 46.2 dB under the input tone (``notch`` on
+commits cbb6eb4 and 2cbb289), 1.2 dB inside the -45 dBc that the review holds it to.
 
 Hold edges on the DAC's reference
 ---------------------------------

@@ -74,7 +74,7 @@ Figures from `signoff sim` of `model_check` at each corner, on the tree of commi
 
 vatt settles at −95.3, −86.6 and −85.7 mV in the model and at −98.2, −90.1 and −83.1 mV in the channel. The tool times were read while other simulations ran on the same machine. Runs of the same bench with fewer beside them took 3.77, 3.80 and 4.19 minutes.
 
-Without the vi path's gain step with the notch off (+9.3 % at tt, +7.0 % at slow_cold, +13.4 % at fast_hot with the former summer, because its band-pass pair's output conductance loaded the summer's resistors only while it conducted), the model read 1.18, 1.49 and 0.85 dB shallower than the channel. The steered band-pass path of commit cbb6eb4 sends its whole current to the dump devices with the notch off, and the step is then -3.7 % at tt (`model_check` on that commit, which reads 0.16 dB of error at tt).
+Without the vi path's gain step with the notch off (+9.3 % at tt, +7.0 % at slow_cold, +13.4 % at fast_hot with the former summer, because its band-pass pair's output conductance loaded the summer's resistors only while it conducted), the model read 1.18, 1.49 and 0.85 dB shallower than the channel. The steered band-pass path sends its whole current to the dump devices with the notch off. With dump devices of L = 0.2 um the step was -3.7 % at tt (`model_check` on commit cbb6eb4, 0.16 dB of error), and with those of L = 0.5 um it is +1.6 % (`model_check` on commit 2cbb289, 1.31 dB of error at tt).
 
 The model still reads shallower than the channel at tt and slow_cold. At tt the channel's settled residual lies 61 degrees from bp and the model's 70 degrees, as if the channel's multiplier lagged by about 29 degrees where its block run gives 20. The cause was not found. A DC product of the output's third harmonic (2.7 mV in both) with a third harmonic made inside the multiplier would act this way, and the model carries the multiplier's only through its tanh law.
 
