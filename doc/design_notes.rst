@@ -569,7 +569,7 @@ dummy current before, so the output's common mode is about 76 mV lower (1.303 ag
 in the block run). The multiplier takes the output through its coupling capacitors, so only the next
 stage sees the shift. The summer draws less than before, because the tails under the band-pass and
 dummy pairs and the fourfold gain-control mirrors are gone: ``current`` reads 6.31 mA at tt against
-6.56 mA (``signoff sim`` on commit cbb6eb4).
+6.56 mA (``signoff sim`` on commits cbb6eb4 and 2cbb289).
 
 The degenerated pair is three times wider than the former one, and its gates add to the load on
 ``bp``. The highest centre at slow_cold fell from 57.47 to 57.14 MHz against the 56 MHz limit
