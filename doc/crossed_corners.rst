@@ -8,7 +8,10 @@ at the four crossings of the specification's ranges that those corners leave out
 core drawn and extracted (capacitance only). Two changes came after it: the summer's degeneration
 resistor, for which only ``passband`` was run again (last row, ``signoff sim`` on commit 21a8046,
 about 0.24 dB higher), and the core's wiring, for which only ``depth_low`` at the fast, cold crossing
-was run again.
+was run again. The summer's steered band-pass path came later still, and only ``passband`` was run
+again for it, at two crossings (``signoff sim`` on commit 2cbb289). At ff, -20 C, 1.98 V, RC high
+its lowest gain is 0.01 dB inside the 1 dB limit, because the long dump devices add capacitance at
+the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +51,11 @@ was run again.
      - -0.42 / +0.00
      - -0.33 / +0.07
      - -0.78 / +0.04
+   * - ``passband`` with the steered summer (commit 2cbb289), lowest / highest gain (dB)
+     - -0.26 / +0.67
+     - not run
+     - not run
+     - -0.99 / -0.01
 
 What failed
 -----------
