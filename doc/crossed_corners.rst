@@ -6,12 +6,13 @@ fast devices with hot, a high supply and low ones. ``make crossed`` runs each bl
 at the four crossings of the specification's ranges that those corners leave out
 (``benches/crossed.toml``). The table is from one run of that target on commit abaa785, with the
 core drawn and extracted (capacitance only). Two changes came after it: the summer's degeneration
-resistor, for which only ``passband`` was run again (last row, ``signoff sim`` on commit 21a8046,
-about 0.24 dB higher), and the core's wiring, for which only ``depth_low`` at the fast, cold crossing
-was run again. The summer's steered band-pass path came later still, and only ``passband`` was run
-again for it, at two crossings (``signoff sim`` on commit 2cbb289). At ff, -20 C, 1.98 V, RC high
-its lowest gain is 0.01 dB inside the 1 dB limit, because the long dump devices add capacitance at
-the outputs.
+resistor, for which only ``passband`` was run again (the row ``passband`` after the resistor change,
+``signoff sim`` on commit 21a8046, about 0.24 dB higher), and the core's wiring, for which only
+``depth_low`` at the fast, cold crossing was run again. The summer's steered band-pass path came
+later still, and only ``passband`` was run again for it, at two crossings (``signoff sim`` on commit
+2cbb289). At ff, -20 C, 1.98 V, RC high its lowest gain is 0.01 dB inside the 1 dB limit. The droop
+at 264 MHz grew by about 0.2 dB at slow_cold when the summer's dump devices were made long
+(``passband`` on commits cbb6eb4 and 2cbb289).
 
 .. list-table::
    :header-rows: 1
