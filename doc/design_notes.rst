@@ -603,6 +603,12 @@ because with steering devices of two lengths the share now depends a little on t
 at slow_cold the settled third harmonic rose from 48.7 to 46.2 dB under the input tone (``notch`` on
 commits cbb6eb4 and 2cbb289), 1.2 dB inside the -45 dBc that the review holds it to.
 
+With a 200 mV tone at tt the settled third harmonic is 38.6 dB under the input tone at the centre of
+code 15 and 38.7 dB at the top code, with depths of 27.42 and 26.05 dB (``tone_200mv_code15`` and
+``tone_200mv_top``, ``signoff sim`` on commit 2cbb289). The first version, with short dump devices,
+gave 41.4 and 43.4 dB under the tone and 28.24 and 27.41 dB of depth (commit cbb6eb4). These runs
+are recorded and not held to a limit.
+
 Hold edges in the trim DAC
 --------------------------
 
