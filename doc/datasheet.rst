@@ -396,11 +396,10 @@ following limits are known, and each is listed where it is tracked.
   The offset holds the trim about 0.4 of a code high, so the trimmed loop offset sits on the positive
   side: 0.90 to 20.83 mV2 over the 12 samples of ``depth_small`` at tt, with 17.63 to 34.76 dB for the
   weak tone (``signoff sim`` on commit 6d7751f; design notes, "Comparator offset of the drawn core").
-- With the loop settled on a 100 mV tone at the centre of code 15 at tt, the output's third harmonic
-  reads -52.4 dBV, 33.6 dB above its level with the notch disabled and 2.5 dB under the residual
-  tone (the ``notch`` record of the CI run of cb40d6c, schematic blocks and extracted core). It is
-  made by the summer's band-pass pair, which has no degeneration, and no row of the specification
-  bounds it.
+- With the loop settled on a 100 mV tone at the centre of code 15, the output's third harmonic is
+  50.1, 46.2 and 52.2 dB under the input tone at tt, slow_cold and fast_hot (``notch.h3_dbc``,
+  ``signoff sim`` on commit 2cbb289, schematic blocks and extracted core). It is made by the summer's
+  degenerated band-pass pair, and no row of the specification bounds it.
 - The loop's gain falls with the square of the interferer's amplitude. The model gives 19.4 dB of
   depth at 5 mV and 27.1 dB at 10 mV at the centre of code 15 at tt, against 37.1 dB at 20 mV
   (``model/README.md``).

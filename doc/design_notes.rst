@@ -530,6 +530,85 @@ about 0.24 dB and centres the passband in its limits: -0.36 to +0.41 dB over the
 commit 65bd62c ``depth_top`` reads 28.0, 25.5 and 29.8 dB at tt, slow_cold and fast_hot, and the
 notch at code 15 reads 30.1, 27.7 and 32.1 dB.
 
+Band-pass pair distortion
+-------------------------
+
+With the loop settled on a 100 mV tone at the centre of code 15 at tt, the output's third harmonic
+was 32.1 dB under the input tone (the ``notch`` record of the CI run of cb40d6c). Once the
+fundamental cancels at the output, the distortion of the band-pass path is what is left, and the
+summer's band-pass pair made it: LVT devices of W = 26 um and L = 0.15 um with no degeneration, at
+gm/Id of 12 to 17, whose gain was set by their tail current, so that their linearity also fell as
+vatt lowered the gain. A block run of the summer alone at tt (a scratch deck, not in the tree: isum
+and the input levels set by hand near the channel's operating point, the band-pass inputs driven
+with 84 mV differential at 39 MHz, vi held at vcm) gave the path's third harmonic as -30.0, -34.0
+and -37.7 dB of its fundamental at vatt of -0.3, 0 and +0.3 V, and -27.1 dB at -0.3 V at slow_cold.
+
+The pair (M5, M6, W = 80 um) now has split tails of 60 times the bias diode and 146 ohm of poly (R5)
+between its sources, so gm times half of R5 is near 1. Its gain is set by steering instead of by its
+tail: each drain feeds a wide device (M7, M8) that passes a share of the pair's current to its
+output, and two half-width devices (M9, M10, M25, M26) that pass the rest half to each output. The
+current in each load is therefore the same for every vatt and with the notch off, and the dummy pair
+is gone. The steering gates sit on the diodes M27 and M28, which carry half of the currents of the
+gain-control pair, so vatt sets the share and never the current through the degenerated pair. With
+the notch off M31 shorts the signal diode, and the whole current goes to the dump devices. With the
+short dump devices of the first version (below) the same block run gave -51.6, -50.8 and -49.7 dB at
+vatt of -0.3, 0 and +0.3 V at tt.
+
+The first version hung the two diodes on a follower of vcm. At fast_hot vcm (1.53 V) sits above the
+output's common mode (about 1.38 V), so the dump devices' gates ended 0.33 V above their drains and
+the devices entered triode. With the notch off the vi gain fell to 0.80 at vatt = 0.2 V and to 0.24
+at 0.4 V (block run at fast_hot). The follower M29 now takes its gate from the output's common mode
+through R6 and R7 (31 kohm each, which lower the gain by 1 %), so the steering gates sit 0.13 to
+0.21 V above the output at every corner, and the band-pass pair keeps 0.25 to 0.31 V of drain-source
+voltage. Two followers with their gates on out_p and out_n and their sources tied acted as a pair
+that the output swing switched. They put a second harmonic on the diodes' common node, which moved
+the band-pass pair's drains, and gave -48.4 dB at vatt = 0 at tt in the block run.
+
+Each load now carries 0.78 mA of the band-pass path at tt, against about 0.56 mA of band-pass and
+dummy current before, so the output's common mode is about 76 mV lower (1.303 against 1.379 V at tt
+in the block run). The multiplier takes the output through its coupling capacitors, so only the next
+stage sees the shift. The summer draws less than before, because the tails under the band-pass and
+dummy pairs and the fourfold gain-control mirrors are gone: ``current`` reads 6.31 mA at tt against
+6.56 mA (``signoff sim`` on commits cbb6eb4 and 2cbb289).
+
+The degenerated pair is three times wider than the former one, and its gates add to the load on
+``bp``. The highest centre at slow_cold fell from 57.47 to 57.14 MHz against the 56 MHz limit
+(``centres``, CI run of cb40d6c and ``signoff sim`` on commit cbb6eb4).
+
+The steering devices are L = 0.2 um. At L = 0.15 um their output conductance moved the vi gain by
+19 % over vatt of -0.4 to +0.4 V (block run). Dump devices of L = 0.2 um, which carry the whole
+current with the notch off, made the vi gain with the notch off 3.7 % lower than with it on at tt
+(``model_check`` on commit cbb6eb4), where the former summer's was 9.3 % higher. The depth benches
+divide by the output with the notch off, so every depth then read about 1 dB lower for the same
+cancellation: ``depth_mid`` at tt read 13.24 dB against 13.88 before (``signoff sim`` on commit
+cbb6eb4, CI run of cb40d6c), with both centres 0.6 % lower. The dump devices are now L = 0.5 um and
+twice as wide, which leaves a step of +1.6 % in the block run. R3 is L = 1.97 um instead of 2.12 um,
+to centre the passband over the three corners, and R4 is L = 2.2 um, so that the gain still changes
+by about 1 per volt of vatt.
+
+The band-pass path lagged the vi path by 0.6 degrees at 30 MHz and 1.7 at 90 MHz in the block run
+with no capacitor across R5. C13 and C14 put a zero on R5. With the short dump devices, at 13 um
+square the two paths were within 0.06 degrees of each other from 30 to 120 MHz at tt, and ``notch``
+read 31.63 dB (``signoff sim`` on commit db97373). At 15 um the band-pass path led by 0.19, 0.37 and
+0.55 degrees at 30, 60 and 90 MHz, and ``notch`` read 33.08 dB (on commit cbb6eb4). That lead
+cancels part of the lag of the biquad's copy, which includes the numerical lag of the benches' step
+("Depth limited by the simulation step"), so part of what it gains is the bench's own. Extrapolated
+to a zero step the channel read 49.73 dB at the centre of code 15 at tt and the model 49.90 dB
+(``model_check`` on commit cbb6eb4), where the channel read 37.05 dB with the former summer (CI run
+of cb40d6c). The long dump devices add their capacitance at the pair's drains, and C13 is now 16 um
+square. ``notch`` at tt reads 32.53 dB with the third harmonic 50.1 dB under the input tone
+(``signoff sim`` on commit 2cbb289), and extrapolated to a zero step the channel reads 45.10 dB and
+the model 46.42 dB (``model_check`` on the same commit). The long dump devices cost linearity,
+because with steering devices of two lengths the share now depends a little on the pair's current:
+at slow_cold the settled third harmonic rose from 48.7 to 46.2 dB under the input tone (``notch`` on
+commits cbb6eb4 and 2cbb289), 1.2 dB inside the -45 dBc that the review holds it to.
+
+With a 200 mV tone at tt the settled third harmonic is 38.6 dB under the input tone at the centre of
+code 15 and 38.7 dB at the top code, with depths of 27.42 and 26.05 dB (``tone_200mv_code15`` and
+``tone_200mv_top``, ``signoff sim`` on commit 2cbb289). The first version, with short dump devices,
+gave 41.4 and 43.4 dB under the tone and 28.24 and 27.41 dB of depth (commit cbb6eb4). These runs
+are recorded and not held to a limit.
+
 Hold edges in the trim DAC
 --------------------------
 
