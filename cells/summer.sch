@@ -138,19 +138,19 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l78 lab=out_n}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l79 lab=db}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l80 lab=gd}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M27 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M27 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l82 lab=gs}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l83 lab=vsd}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l84 lab=gs}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l85 lab=vss}
 T {steering gate levels} -20 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=M28 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=M28 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 770 0 0 {name=l86 lab=gd}
 C {devices/lab_pin.sym} 260 830 0 0 {name=l87 lab=vsd}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l88 lab=gd}
 C {devices/lab_pin.sym} 260 800 0 0 {name=l89 lab=vss}
-T {standard Vt over the LVT follower puts gs 0.16 V above the output} 220 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 800 0 0 {name=M29 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {narrow standard-Vt diodes over a wide LVT follower put gs about 0.27 V above the output, so the band-pass pair keeps 0.26 V of drain-source voltage on a hot 1.62 V supply} 220 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 800 0 0 {name=M29 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 770 0 0 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l91 lab=vsd}
 C {devices/lab_pin.sym} 460 800 0 0 {name=l92 lab=ocm}
