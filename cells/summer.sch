@@ -46,11 +46,11 @@ C {devices/lab_pin.sym} 260 170 0 0 {name=l16 lab=out_p}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l17 lab=s2}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l18 lab=vi_n}
 C {devices/lab_pin.sym} 260 200 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=1.97 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 480 200 0 0 {name=R3 L=1.89 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l20 lab=s2}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l21 lab=s1}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l22 lab=vss}
-T {same poly as R1, centres the notch-off gain in the passband limits} 460 245 0 0 0.2 0.2 {}
+T {same poly as R1, centres the notch-off gain in the passband limits over corners and crossings} 460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M3 L=0.5 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 0 {name=l23 lab=s1}
 C {devices/lab_pin.sym} 740 230 0 0 {name=l24 lab=vss}
@@ -206,24 +206,24 @@ C {devices/lab_pin.sym} 980 970 0 0 {name=l125 lab=t2b}
 C {devices/lab_pin.sym} 980 1030 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l127 lab=isum}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M21 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M21 L=1 W=72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l130 lab=pa}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l131 lab=pa}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l132 lab=vdd}
-T {keeps the pair's drains near vdd} 1180 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1000 0 0 {name=M22 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide, so the pair keeps its Vds with vatt high on a hot 1.62 V supply} 1180 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1000 0 0 {name=M22 L=1 W=72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 1460 1030 0 0 {name=l134 lab=pb}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l135 lab=pb}
 C {devices/lab_pin.sym} 1460 1000 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1000 0 0 {name=M23 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1000 0 0 {name=M23 L=1 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1700 970 0 0 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1700 1030 0 0 {name=l138 lab=gd}
 C {devices/lab_pin.sym} 1660 1000 0 0 {name=l139 lab=pb}
 C {devices/lab_pin.sym} 1700 1000 0 0 {name=l140 lab=vdd}
 T {half of M12 into the dump diode} 1660 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1000 0 0 {name=M24 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1000 0 0 {name=M24 L=1 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1940 970 0 0 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 1940 1030 0 0 {name=l142 lab=gs}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l143 lab=pa}
