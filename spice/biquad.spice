@@ -59,13 +59,13 @@ xs30 vdd vss vi_p vi_n bp_p bp_n lp_p lp_n therm30 vbn vcmfb_bp vcmfb_lp biquad_
 * integrating capacitors, C1/C2 = 0.64 for Q = 0.8 with equal units
 * sized for margin on the top centre at slow_cold and the largest step at fast_hot
 * a quarter of C1 is split to ground (xc5, xc6), which gives the bp common-mode loop its dominant pole at code 0
-xc1 bp_p bp_n sky130_fd_pr__cap_mim_m3_1 w=19.40 l=19.40 m=1
-xc5 bp_p vss sky130_fd_pr__cap_mim_m3_1 w=15.83 l=15.83 m=1
-xc6 bp_n vss sky130_fd_pr__cap_mim_m3_1 w=15.83 l=15.83 m=1
+xc1 bp_p bp_n sky130_fd_pr__cap_mim_m3_1 w=18.12 l=18.12 m=1
+xc5 bp_p vss sky130_fd_pr__cap_mim_m3_1 w=14.78 l=14.78 m=1
+xc6 bp_n vss sky130_fd_pr__cap_mim_m3_1 w=14.78 l=14.78 m=1
 * C2 is split to ground: its common-mode part is the dominant pole of the lp common-mode loop,
 * whose loop gain is flat to 100 MHz at the top code without it
-xc3 lp_p vss sky130_fd_pr__cap_mim_m3_1 w=39.89 l=39.89 m=1
-xc4 lp_n vss sky130_fd_pr__cap_mim_m3_1 w=39.89 l=39.89 m=1
+xc3 lp_p vss sky130_fd_pr__cap_mim_m3_1 w=41.65 l=41.65 m=1
+xc4 lp_n vss sky130_fd_pr__cap_mim_m3_1 w=41.65 l=41.65 m=1
 
 * estimated wire load of the node pairs, which run the length of the slice row
 cw1 bp_p vss 20f
