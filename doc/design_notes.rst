@@ -895,3 +895,47 @@ at 10 MHz read 37.1 uS against 88.2 uS for four separate units (a scratch deck a
 each merged unit. ``depth_low`` then reads 31.21 dB and settles in 0.46 us at tt, and 36.04 dB and
 0.54 us at the crossing (``signoff sim`` on commit d822df1, schematic blocks and extracted core). The
 ``.ac`` benches keep every slice and were not affected.
+
+Steered summer on a hot 1.62 V supply
+-------------------------------------
+
+With the steered summer and the degenerated units together, ``make crossed`` read 20.10 dB for
+``depth_low`` at ff, 85 C, 1.62 V with RC low and 22.60 dB at ss, 85 C, 1.62 V with RC low, where the
+loop drove vatt 325 mV and 181 mV from cal_done, near the end of its range (``make crossed`` on
+commit 50c1806). Three causes were found, and each was mended in turn:
+
+- The steering gates followed the output's common mode, which falls with the supply, while the
+  band-pass pair's sources sit a gate-source voltage under ``bp``. The pair kept 0.18 V of
+  drain-source voltage against 0.15 V of saturation voltage, so the tone's peaks took it into
+  triode and its gain fell. The diodes M27 and M28 are now narrower (3 um) and the follower M29
+  wider (40 um), which lifts the gates by about 0.1 V and gives the pair 0.26 V there. ``depth_low``
+  then read 24.17 and 32.05 dB at the two crossings.
+- The gain-control pair M11 and M12 had 37 mV of drain-source voltage at ss, 85 C, 1.62 V, because
+  vatt's common mode rises when hot while the PMOS diodes M21 and M22 needed about 0.98 V, and the
+  mirrors M23 and M24 sat in triode under the raised gates. The slope of the gain law fell from
+  1.47/V at tt to about 0.5/V there (block runs of the summer on commit 50c1806). M21 to M24 are now three times wider at the same ratio.
+- The raised gates left the dump devices less room with the notch off, and the biquad's larger input
+  devices load ``vi`` more at 264 MHz, so the passband's lowest gain read -1.01 dB at ff, 85 C,
+  1.62 V, RC low and about -0.8 dB at slow_cold. R3 is now 1.89 um instead of 1.97 um, which raises
+  the gain with the notch off by about 0.2 dB.
+
+With all three, ``depth_low`` reads 26.20 dB at ff, 85 C, 1.62 V, RC low and 35.04 dB at ss, 85 C,
+1.62 V, RC low, the passband's lowest gain -0.91 and -0.62 dB there and -0.62 dB at slow_cold
+(``signoff sim`` on the tree of commit b6bc6ef). The gain that the loop needs still varies with the
+corner (a band-pass to vi gain ratio at vatt = 0 from 0.99 to 1.16 over the corners and crossings, in
+block runs of the summer on commit 50c1806), because the band-pass pair and the vi pair differ in device, length and
+degeneration. A band-pass pair made as a ratioed copy of the vi pair would hold that ratio by the
+poly's ratio. It is not built.
+
+Midway depth after the degenerated units
+----------------------------------------
+
+``depth_mid`` read 13.00 dB at tt (``signoff sim`` on commit f417b10), where the limit is 13. At the
+midway tone the residual was mostly in quadrature, as the band-pass copy's own phase off its centre
+sets it, and that phase grows with Q. The degenerated units have a higher output resistance, which
+damps the biquad less, so Q had risen from 0.79 to 0.86 (the model's fit at tt, ``make
+model_parameters`` on commits 59f3505 and 50c1806). C1 is now smaller and C2 larger at about the same
+product (the MIM sides 18.12 and 14.78 um on ``bp``, 41.65 um on ``lp``), which brings Q back to 0.79
+at tt (0.786 to 0.796 over the three corners, ``make model_parameters`` on commit 11eef63). ``depth_mid`` reads 13.62, 13.37 and 13.73 dB at tt, slow_cold and fast_hot, the top centre at
+slow_cold 57.44 MHz and the largest gap at fast_hot 2.502 MHz (``signoff sim`` on the tree of commit
+d3713ef).
