@@ -416,8 +416,8 @@ def settled_depth(parameters, amplitude, frequency=None, code=None, folder=".", 
         "set wr_singlescale", "set wr_vecnames",
         f"tran {1 / frequency / step_fraction:.4e} {stop:.6e}", "linearize",
         "let vin = v(in_p) - v(in_n)", "let vout = v(out_p) - v(out_n)",
-        "let vatt = v(xdut.vatt_p) - v(xdut.vatt_n)", "let notch_on = v(notch_on)", "let cal_done = v(cal_done)",
-        f"wrdata {name}.txt vin vout notch_on cal_done vatt", ".endc"]
+        "let vatt = v(xdut.vatt_p) - v(xdut.vatt_n)", "let notch_on = v(notch_on)", "let lms_hold = v(lms_hold)",
+        "let cal_done = v(cal_done)", f"wrdata {name}.txt vin vout notch_on lms_hold cal_done vatt", ".endc"]
     simulate(folder, name, lines)
     return read_settled(folder / f"{name}.txt", frequency, release)
 
