@@ -156,9 +156,9 @@ presented, and the receiver may raise cal_req after a code change to repeat the 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the CI run of commit cb40d6c (``.ci/run`` on a clean clone, 8 cores), except
-the zero-step and model depths, which come from ``model_check`` in the same run, and the third
-harmonic, read from that run's ``notch`` record. The source column says what was simulated: T for
+Every figure comes from the CI run of commit 57f73c6 (``.ci/run`` on a clean clone, 8 cores). The
+zero-step and model depths come from ``model_check`` in the same run, and the third harmonic from its
+``notch`` bench (``notch.h3_dbc``). The source column says what was simulated: T for
 transistor schematics of the channel's blocks, X for the drawn core's extracted netlist
 (capacitance only) in place of its schematic, M for the Verilog-A model. The corners are those of
 the specification: tt (27 C, 1.8 V), slow_cold (ss, -20 C, 1.62 V, resistors and capacitors high)
@@ -178,178 +178,207 @@ the transient depths are lower bounds set by the simulator's step (Known limits)
      - Source
    * - Depth at the centre of code 15
      - 100 mV peak, after calibration
-     - 30.09
-     - 28.22
-     - 32.11
+     - 31.61
+     - 29.57
+     - 33.60
      - dB
      - T
    * - Depth at the centre of code 0
      - 100 mV peak, after calibration
-     - 31.92
-     - 29.87
-     - 34.58
+     - 32.94
+     - 30.57
+     - 34.17
      - dB
      - T, X
    * - Depth at the centre of code 31
      - 100 mV peak, tone present through calibration
-     - 27.94
-     - 26.21
-     - 29.80
+     - 32.52
+     - 29.93
+     - 33.85
      - dB
      - T, X
    * - Depth midway between codes 0 and 1
      - 100 mV peak, worse of the two codes
-     - 13.88
-     - 13.46
-     - 14.72
+     - 13.57
+     - 13.31
+     - 13.74
      - dB
      - T, X
    * - Depth at the centre of code 15, zero step
      - 100 mV peak, extrapolated from two steps
-     - 37.05
-     - 33.43
-     - 40.51
+     - 45.50
+     - 38.47
+     - 49.85
      - dB
      - T, X
    * - Depth at the centre of code 15, model
      - 100 mV peak
-     - 36.64
-     - 32.52
-     - 40.75
+     - 46.83
+     - 37.82
+     - 59.25
      - dB
      - M
    * - Depth of a 20 mV tone
      - 12 mismatch samples, after calibration, least
-     - 23.50
+     - 17.87
      - 
      - 
      - dB
      - M, X
    * - Depth of a 20 mV tone, core alone
      - as above, bias pins held at bias_gm's levels
-     - 21.15
+     - 16.59
      - 
      - 
      - dB
      - M, X
    * - Settling to within 1 dB of final depth
      - code 0, 100 mV, from cal_done
-     - 0.43
-     - 0.41
-     - 0.53
+     - 0.15
+     - 0.25
+     - 0.33
      - us
      - T, X
    * - Settling to within 1 dB of final depth
      - code 31, 100 mV, from cal_done
-     - 0.53
-     - 0.60
-     - 0.41
+     - 0.45
+     - 0.39
+     - 0.79
      - us
      - T, X
    * - vatt excursion from cal_done
      - code 31, 100 mV
-     - -113
-     - -105
-     - -103
+     - -45
+     - +24
+     - -122
      - mV
      - T, X
    * - Lowest code centre
      - code 0
-     - 8.17
-     - 6.55
-     - 10.02
+     - 8.21
+     - 6.67
+     - 10.04
      - MHz
      - T, X
    * - Highest code centre
      - code 31
-     - 71.65
-     - 57.47
-     - 87.81
+     - 70.71
+     - 57.44
+     - 86.92
      - MHz
      - T, X
    * - Largest step between centres
      - 
-     - 2.055
-     - 1.646
-     - 2.523
+     - 2.049
+     - 1.666
+     - 2.503
      - MHz
      - T, X
    * - Passband gain, lowest
      - notch off, 1 to 264 MHz, codes 0 and 31
-     - -0.16
-     - -0.36
-     - -0.07
+     - -0.51
+     - -0.62
+     - -0.60
      - dB
      - T, X
    * - Passband gain, highest
      - notch off, 1 to 264 MHz, codes 0 and 31
-     - +0.41
-     - +0.39
-     - +0.35
+     - +0.25
+     - +0.37
+     - -0.05
      - dB
      - T, X
    * - Supply current
      - code 31, loop settled on a tone
-     - 6.56
+     - 5.99
      - 
      - 
      - mA
      - T, X
    * - Bias start-up
      - slowest line, 100 ns and 2 us ramps and a held start
-     - 4.66
-     - 5.29
-     - 3.69
+     - 4.67
+     - 5.22
+     - 3.87
      - us
      - T, X
    * - Least phase margin
      - every common-mode and feedback loop, codes 0 and 31
-     - 62.5
-     - 63.8
-     - 55.5
+     - 59.7
+     - 58.2
+     - 62.7
      - deg
      - T
    * - Loop offset before trim
      - 12 mismatch samples
-     - -129.7 to +160.1
+     - -46.2 to +127.1
      - 
      - 
      - mV2
      - T, X
    * - Loop offset after trim
      - 12 mismatch samples
-     - -7.5 to +9.6
+     - +1.6 to +21.5
      - 
      - 
      - mV2
      - T, X
    * - Output noise over the notch-off gain
      - 1 to 80 MHz, .noise estimate
-     - 25.5
-     - 25.4
-     - 26.7
+     - 28.7
+     - 26.8
+     - 31.4
      - nV/rtHz
      - T, X
    * - Input-referred noise, ngspice definition
      - 1 to 80 MHz, .noise estimate
-     - 271
-     - 206
-     - 281
+     - 649
+     - 4262
+     - 335
      - nV/rtHz
      - T, X
    * - Third harmonic with the loop settled
      - code 15, 100 mV, below the input tone
-     - -32.1
-     - 
-     - 
+     - -49.11
+     - -46.23
+     - -51.77
      - dBc
      - T, X
+
+Large tones
+-----------
+
+``make linearity`` runs a 200 mV tone at the centre of code 15 and of the top code at tt, each
+calibrated with the logic running (the top code with the tone present through calibration), and
+records the depth and the settled output's third harmonic against the input tone. No row bounds
+them. The figures are from that target on commit 57f73c6 (transistors, extracted core), and the
+code 15 run of commit 6fad1a9, before the band-pass path was degenerated, is given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Depth (dB)
+     - Third harmonic (dBc)
+     - Settling (us)
+   * - 200 mV, code 15
+     - 27.41
+     - -38.36
+     - 0.20
+   * - 200 mV, code 31
+     - 25.61
+     - -38.06
+     - 0.25
+   * - 200 mV, code 15, commit 6fad1a9
+     - 27.79
+     - -21.87
+     - 0.33
 
 Plots
 -----
 
 The plots are written by ``make plots`` (``pohtra/plots.py`` and ``pohtra/spectrum.py``) from the
-run folders of the CI run of commit cb40d6c, except the depth against frequency, which comes from
+run folders of the CI run of commit 57f73c6, except the depth against frequency, which comes from
 ``make model_frequency`` at tt on commit af9322b, and the layout, which ``make layout`` draws.
 
 .. figure:: notch_spectrum_tt.png
@@ -385,31 +414,34 @@ Known limits
 The figures of the electrical characteristics hold at the three corners of the table. The
 following limits are known, and each is listed where it is tracked.
 
-- At ss, 85 C, 1.62 V with resistors and capacitors at their low corner the biquad of commit abaa785
-  did not resonate, and at ff, 85 C, 1.62 V with them low its ``lp`` common-mode loop had 40.5
-  degrees of phase margin, against 45 (``make crossed`` on that commit). The degenerated units of
-  commit aab6f0e mend both: each bench of ``make crossed`` at the first crossing and ``stability`` at
-  the second meet their rows when run one at a time (``doc/crossed_corners.rst``), but ``make
-  crossed`` has not been run whole on them, and both items stay in ``signoff/pending`` until it is.
+- The model and the transistors agree within 1.33 and 0.64 dB at tt and slow_cold, but at fast_hot
+  the model reads 59.25 dB and the channel 49.85 dB extrapolated to a zero step, against the 2 dB
+  that the specification allows. At that depth the channel's residual is 0.32 % of the tone and the
+  model's 0.11 %, and the term that makes the difference was not found (``pohtra:spec:model_agreement``
+  in ``signoff/pending``).
+- At the four crossings of the specification's ranges that the locked corners leave out, every
+  bench of ``make crossed`` meets its row (``doc/crossed_corners.rst``, commit 11eef63). At ff, 85 C,
+  1.62 V with resistors and capacitors low the loop settles with vatt 222 mV from its start, about
+  half of the integrator's linear range, and the lowest code reads 26.85 dB there. At ss, 85 C, 1.62 V
+  with them low ``bp`` sits 289 mV under ``vcm`` (``bp_common_mode_hot_low_supply``).
 - The comparator of the drawn core decides at +28 to +30 mV of vatt at tt, where its schematic
   decides within 2 mV, because cmp_clk couples into cmp_xp and cmp_op more than into their partners.
   The offset holds the trim about 0.4 of a code high, so the trimmed loop offset sits on the positive
-  side: 0.90 to 20.83 mV2 over the 12 samples of ``depth_small`` at tt, with 17.63 to 34.76 dB for the
-  weak tone (``signoff sim`` on commit 6d7751f; design notes, "Comparator offset of the drawn core").
-- With the loop settled on a 100 mV tone at the centre of code 15, the output's third harmonic is
-  50.1, 46.2 and 52.2 dB under the input tone at tt, slow_cold and fast_hot (``notch.h3_dbc``,
-  ``signoff sim`` on commit 2cbb289, schematic blocks and extracted core). It is made by the summer's
-  degenerated band-pass pair, and no row of the specification bounds it.
-- The loop's gain falls with the square of the interferer's amplitude. The model gives 19.4 dB of
-  depth at 5 mV and 27.1 dB at 10 mV at the centre of code 15 at tt, against 37.1 dB at 20 mV
-  (``model/README.md``).
-- An interferer midway between two centres is notched less: 13.9 dB between codes 0 and 1 at tt on
-  the transistors, and 25.3 dB on code 15 and 32.8 dB on code 16 between those codes in the model.
+  side: +1.6 to +21.5 mV2 over the 12 samples of the table, with 17.87 to 38.03 dB for the weak tone
+  (``comparator_clock_offset``; design notes, "Comparator offset of the drawn core").
+- The third harmonic of the table grows with the square of the tone. A 200 mV tone is recorded by
+  ``make linearity`` (below).
+- The loop's gain falls with the square of the interferer's amplitude. The model of an earlier
+  design gives 19.4 dB of depth at 5 mV and 27.1 dB at 10 mV at the centre of code 15 at tt, against
+  37.1 dB at 20 mV (``model/README.md``); that record was not made again for the present design.
+- An interferer midway between two centres is notched less: 13.57 dB between codes 0 and 1 at tt on
+  the transistors.
 - The transient depths of the table are lower bounds. ngspice's trapezoidal rule, at the step of a
   sixteenth of the tone period that the benches use, puts about 1.2 degrees of numerical phase on
-  the band-pass copy, which limits the settled depth near 30 to 34 dB. At the centre of code 15 at
-  tt the channel reads 29.3 dB at that step and 37.1 dB extrapolated to a zero step
-  (``model_check``, design notes).
+  the band-pass copy. At the centre of code 15 at tt the channel reads 31.40 dB at that step and
+  45.50 dB extrapolated to a zero step (``model_check`` in the same run). The summer's band-pass path
+  leads its vi path by about 0.15 degrees at the tone, which cancels part of that numerical lag, so
+  part of the depth at a sixteenth of the period is the bench's own.
 
 Behavioural model
 -----------------

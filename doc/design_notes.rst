@@ -252,6 +252,11 @@ cap lost the clock's edges and the calibration never ended. A clock made in the 
 These step counts come from ngspice runs of the calibration deck of the core's configuration at tt,
 sample 1, on the design of commit 87571e1.
 
+The CI run of commit 57f73c6, whose units carry split tails and two degeneration resistors each,
+took 22.8 minutes and 143.2 processor-minutes on a clean clone with nothing else running: the
+channel's rows took 1015 s and its faults 308 s. The units' extra devices cost about 10
+processor-minutes, mostly in the benches that keep all 35 slices.
+
 Code steps shrinking with the code
 ----------------------------------
 
@@ -939,3 +944,15 @@ product (the MIM sides 18.12 and 14.78 um on ``bp``, 41.65 um on ``lp``), which 
 at tt (0.786 to 0.796 over the three corners, ``make model_parameters`` on commit 11eef63). ``depth_mid`` reads 13.62, 13.37 and 13.73 dB at tt, slow_cold and fast_hot, the top centre at
 slow_cold 57.44 MHz and the largest gap at fast_hot 2.502 MHz (``signoff sim`` on the tree of commit
 d3713ef).
+
+Model agreement at fast_hot
+---------------------------
+
+With the steered summer and the degenerated units the channel's depth at code 15, extrapolated to a
+zero step, is 45.50, 38.47 and 49.85 dB at tt, slow_cold and fast_hot, where it was 37.05, 33.43 and
+40.51 dB, and the model reads 46.83, 37.82 and 59.25 dB (CI run of commit 57f73c6). At fast_hot the
+two are 9.40 dB apart, against the 2 dB allowed. The channel's residual there holds about 0.2 % of the
+tone in phase with the notch-off output that the model's does not, and at a depth near 50 dB that
+alone is several dB. The model run at the channel's own steps reads the same, so the extrapolation is
+not the cause. The missing term was not found, and the row is listed in ``signoff/pending``
+(``model/README.md``, Agreement).

@@ -27,41 +27,42 @@ A Verilog-A model of one channel (`model/pohtra_model.va`, for OpenVAF) carries 
 
 ## Results
 
-Every figure below comes from one CI run of cb40d6c (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 22.9 minutes and 132.8 minutes of tool processor time. The channel's configuration ended SIGNOFF PASS with its three planted faults caught, and the core's configuration ended SIGNOFF PASS with its planted fault caught.
+Every figure below comes from one CI run of 57f73c6 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 22.8 minutes and 143.2 minutes of tool processor time. The channel's configuration ended SIGNOFF FAIL on one row, model_agreement at fast_hot, with its three planted faults caught; that row is now listed in `signoff/pending`, so the same run reads SIGNOFF OPEN. The core's configuration ended SIGNOFF PASS with its planted fault caught.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 30.09 | 28.22 | 32.11 |
-| Lowest code centre | at most 12 MHz | 8.17 | 6.55 | 10.02 |
-| Highest code centre | at least 56 MHz | 71.65 | 57.47 | 87.81 |
-| Largest gap between centres | at most 2.6 MHz | 2.055 | 1.646 | 2.523 |
-| Depth at the lowest code centre, extracted core | at least 20 dB | 31.92 | 29.87 | 34.58 |
-| Depth at the top code centre, extracted core | at least 20 dB | 27.94 | 26.21 | 29.80 |
-| Depth midway between the two lowest centres | at least 13 dB | 13.88 | 13.46 | 14.72 |
-| Depth of a 20 mV tone, 12 mismatch samples, model with each sample's residual | at least 12 dB | 23.50 to 41.50 | | |
-| The same on the core's own configuration, bias pins held at `bias_gm`'s levels | at least 12 dB | 21.15 to 39.90 | | |
-| Settling at the lowest code | at most 2 us | 0.43 | 0.41 | 0.53 |
-| Settling at the top code | at most 2 us | 0.53 | 0.60 | 0.41 |
-| Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.16 | -0.36 | -0.07 |
-| Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.41 | +0.39 | +0.35 |
-| Supply current at the top code | at most 7 mA (tt) | 6.56 | | |
-| Bias start-up, slowest line, three starts | at most 20 us | 4.66 | 5.29 | 3.69 |
-| Least phase margin, every loop | at least 45 deg | 62.5 | 63.8 | 55.5 |
-| Model against transistors, settled depth at code 15, 100 mV | at most 2 dB | 0.41 | 0.91 | 0.24 |
+| Depth at the centre of code 15, 100 mV (notch) | at least 20 dB | 31.61 | 29.57 | 33.60 |
+| Third harmonic with the loop settled, code 15, 100 mV (the project's own row) | at most -45 dBc | -49.11 | -46.23 | -51.77 |
+| Lowest code centre | at most 12 MHz | 8.21 | 6.67 | 10.04 |
+| Highest code centre | at least 56 MHz | 70.71 | 57.44 | 86.92 |
+| Largest gap between centres | at most 2.6 MHz | 2.049 | 1.666 | 2.503 |
+| Depth at the lowest code centre, extracted core | at least 20 dB | 32.94 | 30.57 | 34.17 |
+| Depth at the top code centre, extracted core | at least 20 dB | 32.52 | 29.93 | 33.85 |
+| Depth midway between the two lowest centres | at least 13 dB | 13.57 | 13.31 | 13.74 |
+| Depth of a 20 mV tone, 12 mismatch samples, model with each sample's residual | at least 12 dB | 17.87 to 38.03 | | |
+| The same on the core's own configuration, bias pins held at `bias_gm`'s levels | at least 12 dB | 16.59 to 41.59 | | |
+| Settling at the lowest code | at most 2 us | 0.15 | 0.25 | 0.33 |
+| Settling at the top code | at most 2 us | 0.45 | 0.39 | 0.79 |
+| Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.51 | -0.62 | -0.60 |
+| Passband gain, notch off, 1 to 264 MHz, highest | at most +1 dB | +0.25 | +0.37 | -0.05 |
+| Supply current at the top code | at most 7 mA (tt) | 5.99 | | |
+| Bias start-up, slowest line, three starts | at most 20 us | 4.67 | 5.22 | 3.87 |
+| Least phase margin, every loop | at least 45 deg | 59.7 | 58.2 | 62.7 |
+| Model against transistors, settled depth at code 15, 100 mV | at most 2 dB | 1.33 | 0.64 | 9.40, missed |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | | |
 | Logic setup and hold slack (slow and fast corners, 5 % derate), route violations | at least 0 ns, 0 | 9.975 ns, 0.104 ns, 0 | | |
-| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 271 | 206 | 281 |
-| Depth at the centre of code 15, 100 mV | stretch, at least 30 dB (tt) | 30.09 | | |
+| Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 649 | 4262 | 335 |
+| Depth at the centre of code 15, 100 mV | stretch, at least 30 dB (tt) | 31.61 | | |
 
-The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 37.05, 33.43 and 40.51 dB at the centre of code 15, where the same channel at a sixteenth of the period reads 29.3 dB at tt (`doc/design_notes.rst`, "Depth limited by the simulation step"). The model, with its parameters from block runs at each corner, reads 36.64, 32.52 and 40.75 dB.
+The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 45.50, 38.47 and 49.85 dB at the centre of code 15, and the model 46.83, 37.82 and 59.25 dB. At fast_hot the two are 9.4 dB apart, because the channel's residual there, 0.32 % of the tone, is three times the model's, and a term that the model lacks at that level was not found (`signoff/pending`, `model/README.md`). The summer's band-pass path leads its vi path by about 0.15 degrees at the tone, which cancels part of the step's numerical lag, so part of the depth gained at a sixteenth of the period is the bench's own (`doc/design_notes.rst`, "Band-pass pair distortion").
 
-The loop offset over 12 mismatch samples at tt, in the same run, is -129.7 to +160.1 mV2 before trim and -7.5 to +9.6 mV2 after it, with trim codes 26 to 37 and the multiplier's gain 294 to 461 uA/V2. The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`), so its samples draw the core's mismatch alone: -254.0 to +146.0 mV2 before trim, -12.2 to +13.2 after, trim codes 27 to 42 and 423 to 442 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -52 to -113 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where two cases fail and are listed. The datasheet (`doc/datasheet.rst`) gathers these figures with the sequencing and the known limits.
+The loop offset over 12 mismatch samples at tt, in the same run, is -46.2 to +127.1 mV2 before trim and +1.6 to +21.5 mV2 after it, with trim codes 27 to 34 and the multiplier's gain 325 to 454 uA/V2. The offsets after trim lean positive because the drawn comparator decides about 29 mV off centre (`signoff/pending`, comparator_clock_offset). The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`): -105.7 to +129.8 mV2 before trim, -1.8 to +25.0 after, trim codes 28 to 36 and 421 to 434 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -122 to +49 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where every figure meets its row.
 
-The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.1 minutes and 17 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, which cut each of them to a third or a quarter of its cost with the same figures, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: a clean clone of 8df2f8c took 36.2 minutes and 247.9 processor-minutes on another 8-core machine, where it took 26.4 and 177.8 here, and at that ratio this run would take about 31 minutes and 182 processor-minutes there (an estimate, not a run).
+The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.2 minutes and 6.8 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: a clean clone of 8df2f8c took 36.2 minutes and 247.9 processor-minutes on another 8-core machine, where it took 26.4 and 177.8 here, and at that ratio this run would take about 31 minutes and 200 processor-minutes there (an estimate, not a run).
 
-The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 25.5, 25.4 and 26.7 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
+The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain; with the deeper notch of the steered summer it reads 649, 4262 and 335 nV/rtHz. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 28.7, 26.8 and 31.4 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
-The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone, near 117 MHz, reads -52.4 dBV, 32.1 dB under the input tone and 2.5 dB under the residual tone (-49.8 dBV). It came from the summer's band-pass pair, which then had no degeneration. With the degenerated band-pass path of commit 2cbb289, whose gain is set by steering its signal current, the settled third harmonic is 50.1, 46.2 and 52.2 dB under the input tone at tt, slow_cold and fast_hot (`notch.h3_dbc`, `signoff sim` on that commit). No row of the specification bounds it.
+The spectrum below is the output of the tt `notch` record of the same CI run, with the notch disabled and with the loop settled, drawn by `pohtra/spectrum.py` through `make plots`. With the loop settled the third harmonic of the tone reads 49.1 dB under the input tone. It comes from the summer's band-pass path, now a degenerated pair whose gain is set by steering its signal current (`doc/design_notes.rst`, "Band-pass pair distortion"); before, the pair had no degeneration and the figure was 32.1 dB under the tone. A 200 mV tone is run by `make linearity` (`doc/datasheet.rst`).
 
 ![Output spectrum at tt, code 15](doc/notch_spectrum_tt.png)
 
@@ -82,6 +83,7 @@ Runs that no row names, and sweeps too long for CI, are make targets. Their resu
 |---|---|
 | `make layout` | Draws `lms_core` in Magic into `build/layout/` and writes `doc/lms_core_layout.png` |
 | `make crossed` | The shortest bench of each block at four crossings of the supply, temperature and process ranges (`benches/crossed.toml`) |
+| `make linearity` | Depth and third harmonic of a 200 mV tone at the centre of code 15 and of the top code, at tt |
 | `make mismatch` | The core's 12 mismatch samples at slow_cold and fast_hot |
 | `make step_check` | `depth_low` at tt with the time step CI uses and with half of it |
 | `make gated` | The notch gated one symbol in three |

@@ -64,15 +64,17 @@ The error falls as the square of the step in both. `model_check` therefore runs 
 
 The code is 15 because a whole-channel transient there costs about half of one at the top code, which keeps the bench between 4 and 5 minutes of tool time at each corner. The terms that set the depth at the top code (the multiplier's pole, the summer's phase between its paths, the compression) are all present at code 15 too, where the multiplier lags by 18 to 24 degrees.
 
-Figures from `signoff sim` of `model_check` at each corner, on the tree of commit 8df2f8c with the model added and with other work in progress beside it:
+Figures of `model_check` in the CI run of commit 57f73c6, with the steered summer and the degenerated units:
 
-| Corner | Model (dB) | Transistors (dB) | Error (dB) | Tool time (min) |
-|---|---|---|---|---|
-| tt | 36.64 | 37.05 | 0.41 | 4.38 |
-| slow_cold | 32.52 | 33.43 | 0.91 | 4.28 |
-| fast_hot | 40.75 | 40.51 | 0.24 | 4.87 |
+| Corner | Model (dB) | Transistors (dB) | Error (dB) |
+|---|---|---|---|
+| tt | 46.83 | 45.50 | 1.33 |
+| slow_cold | 37.82 | 38.47 | 0.64 |
+| fast_hot | 59.25 | 49.85 | 9.40, missed |
 
-vatt settles at −95.3, −86.6 and −85.7 mV in the model and at −98.2, −90.1 and −83.1 mV in the channel. The tool times were read while other simulations ran on the same machine. Runs of the same bench with fewer beside them took 3.77, 3.80 and 4.19 minutes.
+vatt settles at −15.8, +49.5 and −76.8 mV in the model and at −28.3, +36.1 and −95.7 mV in the channel. At fast_hot the channel's residual extrapolated to a zero step is 0.32 % of the tone (0.00215 in phase with the notch-off output and 0.00240 in quadrature) and the model's 0.11 % (−0.00023 and 0.00111), so the channel holds an in-phase residual of about 0.2 % that the model lacks. At that depth a difference of 0.08 % of the tone is 2 dB. Running the model at the channel's own steps (1/16 and 1/32) gave 58.88 dB, 9.04 dB from the channel (`signoff sim` of a copy of `model_check` on commit 57f73c6), so the gap is not the extrapolation. The term was not found, and the row is listed in `signoff/pending`.
+
+Earlier, on the tree of commit 8df2f8c with the former summer, the model and the channel read 36.64 and 37.05, 32.52 and 33.43, and 40.75 and 40.51 dB at tt, slow_cold and fast_hot.
 
 Without the vi path's gain step with the notch off (+9.3 % at tt, +7.0 % at slow_cold, +13.4 % at fast_hot with the former summer, because its band-pass pair's output conductance loaded the summer's resistors only while it conducted), the model read 1.18, 1.49 and 0.85 dB shallower than the channel. The steered band-pass path sends its whole current to the dump devices with the notch off. With dump devices of L = 0.2 um the step was -3.7 % at tt (`model_check` on commit cbb6eb4, 0.16 dB of error), and with those of L = 0.5 um it is +1.6 % (`model_check` on commit 2cbb289, 1.31 dB of error at tt).
 
