@@ -50,7 +50,8 @@ units, and every figure in it is within its row's limit.
 At ff, 85 C, 1.62 V with RC low the loop settles with vatt 222 mV from its start, about half of the
 integrator's linear range, because the ratio of the summer's two path gains moves with the corner
 (design notes, "Steered summer on a hot 1.62 V supply"). At ss, 85 C, 1.62 V with RC low ``bp``
-sits 289 mV under ``vcm``, which is listed in ``signoff/pending``.
+sits 289 mV under ``vcm``, with under 40 mV of margin on the sinks of ``cmfb`` and on the summer's
+band-pass pair, which is left open (``doc/design_review.rst``).
 
 Earlier runs
 ------------

@@ -423,12 +423,13 @@ following limits are known, and each is listed where it is tracked.
   bench of ``make crossed`` meets its row (``doc/crossed_corners.rst``, commit 11eef63). At ff, 85 C,
   1.62 V with resistors and capacitors low the loop settles with vatt 222 mV from its start, about
   half of the integrator's linear range, and the lowest code reads 26.85 dB there. At ss, 85 C, 1.62 V
-  with them low ``bp`` sits 289 mV under ``vcm`` (``bp_common_mode_hot_low_supply``).
+  with them low ``bp`` sits 289 mV under ``vcm`` (``doc/design_review.rst``).
 - The comparator of the drawn core decides at +28 to +30 mV of vatt at tt, where its schematic
   decides within 2 mV, because cmp_clk couples into cmp_xp and cmp_op more than into their partners.
   The offset holds the trim about 0.4 of a code high, so the trimmed loop offset sits on the positive
   side: +1.6 to +21.5 mV2 over the 12 samples of the table, with 17.87 to 38.03 dB for the weak tone
-  (``comparator_clock_offset``; design notes, "Comparator offset of the drawn core").
+  (design notes, "Comparator offset of the drawn core"). A shielded or symmetric clock route is left
+  to the core's redraw.
 - The third harmonic of the table grows with the square of the tone. A 200 mV tone is recorded by
   ``make linearity`` (below).
 - The loop's gain falls with the square of the interferer's amplitude. The model of an earlier

@@ -56,7 +56,7 @@ Every figure below comes from one CI run of 57f73c6 (`.ci/run`, whole, on a clea
 
 The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 45.50, 38.47 and 49.85 dB at the centre of code 15, and the model 46.83, 37.82 and 59.25 dB. At fast_hot the two are 9.4 dB apart, because the channel's residual there, 0.32 % of the tone, is three times the model's, and a term that the model lacks at that level was not found (`signoff/pending`, `model/README.md`). The summer's band-pass path leads its vi path by about 0.15 degrees at the tone, which cancels part of the step's numerical lag, so part of the depth gained at a sixteenth of the period is the bench's own (`doc/design_notes.rst`, "Band-pass pair distortion").
 
-The loop offset over 12 mismatch samples at tt, in the same run, is -46.2 to +127.1 mV2 before trim and +1.6 to +21.5 mV2 after it, with trim codes 27 to 34 and the multiplier's gain 325 to 454 uA/V2. The offsets after trim lean positive because the drawn comparator decides about 29 mV off centre (`signoff/pending`, comparator_clock_offset). The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`): -105.7 to +129.8 mV2 before trim, -1.8 to +25.0 after, trim codes 28 to 36 and 421 to 434 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -122 to +49 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where every figure meets its row.
+The loop offset over 12 mismatch samples at tt, in the same run, is -46.2 to +127.1 mV2 before trim and +1.6 to +21.5 mV2 after it, with trim codes 27 to 34 and the multiplier's gain 325 to 454 uA/V2. The offsets after trim lean positive because the drawn comparator decides about 29 mV off centre (`doc/datasheet.rst`, Known limits). The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`): -105.7 to +129.8 mV2 before trim, -1.8 to +25.0 after, trim codes 28 to 36 and 421 to 434 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -122 to +49 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where every figure meets its row.
 
 The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.2 minutes and 6.8 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: a clean clone of 8df2f8c took 36.2 minutes and 247.9 processor-minutes on another 8-core machine, where it took 26.4 and 177.8 here, and at that ratio this run would take about 31 minutes and 200 processor-minutes there (an estimate, not a run).
 
