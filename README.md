@@ -27,7 +27,7 @@ A Verilog-A model of one channel (`model/pohtra_model.va`, for OpenVAF) carries 
 
 ## Results
 
-Every figure below comes from one CI run of 57f73c6 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 22.8 minutes and 143.2 minutes of tool processor time. The channel's configuration ended SIGNOFF FAIL on one row, model_agreement at fast_hot, with its three planted faults caught; that row is now listed in `signoff/pending`, so the same run reads SIGNOFF OPEN. The core's configuration ended SIGNOFF PASS with its planted fault caught.
+Every figure below comes from one CI run of 57f73c6 (`.ci/run`, whole, on a clean clone, on 8 cores, with no other simulation running). Every bench that holds `lms_core` simulates the drawn core's extracted netlist (capacitance only), and the other blocks are schematics. The tt, slow_cold and fast_hot corners are those of the locked limits. That run took 22.8 minutes and 143.2 minutes of tool processor time. The channel's configuration ended SIGNOFF FAIL on one row, model_agreement at fast_hot, with its three planted faults caught; that row is now listed in `signoff/pending`, so the same run reads SIGNOFF OPEN. The core's configuration ended SIGNOFF PASS with its planted fault caught. The CI run of 9aaf73c, whose circuits and benches are the same and whose pending list holds that row, printed the same figures, ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the core, and took 16.1 minutes and 97.3 processor-minutes.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The transient depths are lower bounds set by the simulator's step rather than by
 
 The loop offset over 12 mismatch samples at tt, in the same run, is -46.2 to +127.1 mV2 before trim and +1.6 to +21.5 mV2 after it, with trim codes 27 to 34 and the multiplier's gain 325 to 454 uA/V2. The offsets after trim lean positive because the drawn comparator decides about 29 mV off centre (`doc/datasheet.rst`, Known limits). The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`): -105.7 to +129.8 mV2 before trim, -1.8 to +25.0 after, trim codes 28 to 36 and 421 to 434 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -122 to +49 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where every figure meets its row.
 
-The CI run meets the 25 minutes and 150 processor-minutes aimed at on this machine, with 2.2 minutes and 6.8 processor-minutes to spare. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: a clean clone of 8df2f8c took 36.2 minutes and 247.9 processor-minutes on another 8-core machine, where it took 26.4 and 177.8 here, and at that ratio this run would take about 31 minutes and 200 processor-minutes there (an estimate, not a run).
+Both CI runs meet the 25 minutes and 150 processor-minutes aimed at on this machine, the run of 57f73c6 with 2.2 minutes and 6.8 processor-minutes to spare and that of 9aaf73c with 8.9 and 52.7; why the second ran a third faster with nothing else running was not looked into. The transient benches simulate the biquad's parallel slices as one instance for each group whose enables move together, and the two configurations run at once (`doc/design_notes.rst`, CI time). Machines differ: a clean clone of 8df2f8c took 36.2 minutes and 247.9 processor-minutes on another 8-core machine, where it took 26.4 and 177.8 here, and at that ratio this run would take about 31 minutes and 200 processor-minutes there (an estimate, not a run).
 
 The noise row is ngspice's input-referred density, the output noise over the gain with the notch on, which near the notch divides by a small gain; with the deeper notch of the steered summer it reads 649, 4262 and 335 nV/rtHz. The `noise` bench also prints `vn_output_nv`, the output noise over the gain with the notch disabled: 28.7, 26.8 and 31.4 nV/rtHz at tt, slow_cold and fast_hot in the same run. Both are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
