@@ -56,7 +56,7 @@ xs28 vdd vss vi_p vi_n bp_p bp_n lp_p lp_n therm28 vbn vcmfb_bp vcmfb_lp biquad_
 xs29 vdd vss vi_p vi_n bp_p bp_n lp_p lp_n therm29 vbn vcmfb_bp vcmfb_lp biquad_slice
 xs30 vdd vss vi_p vi_n bp_p bp_n lp_p lp_n therm30 vbn vcmfb_bp vcmfb_lp biquad_slice
 
-* integrating capacitors, C1/C2 = 0.64 for Q = 0.8 with equal units
+* integrating capacitors, C1/C2 near 0.5 for Q = 0.79 with equal degenerated units, whose output resistance damps little
 * sized for margin on the top centre at slow_cold and the largest step at fast_hot
 * a quarter of C1 is split to ground (xc5, xc6), which gives the bp common-mode loop its dominant pole at code 0
 xc1 bp_p bp_n sky130_fd_pr__cap_mim_m3_1 w=18.12 l=18.12 m=1
