@@ -151,7 +151,9 @@ After calibration notch_on follows notch_req. When notch_req rises, notch_on ris
 clock and lms_hold is released two clocks later, and when it falls, lms_hold rises first and
 notch_on falls one clock later, so vatt holds between interfered symbols. The loop starts each time
 from the value that vatt held. A new code reaches the slices on the second clock after it is
-presented, and the receiver may raise cal_req after a code change to repeat the calibration.
+presented, and the receiver may raise cal_req after a code change to repeat the calibration. The
+trim nulls the loop offset at the temperature and supply of the calibration. The offset moves with
+both, so the receiver raises cal_req whenever either has moved since the last calibration.
 
 Electrical characteristics
 --------------------------
@@ -162,8 +164,9 @@ zero-step and model depths come from ``model_check`` in the same run, and the th
 transistor schematics of the channel's blocks, X for the drawn core's extracted netlist
 (capacitance only) in place of its schematic, M for the Verilog-A model. The corners are those of
 the specification: tt (27 C, 1.8 V), slow_cold (ss, -20 C, 1.62 V, resistors and capacitors high)
-and fast_hot (ff, 85 C, 1.98 V, resistors and capacitors low). A blank corner was not run there, and
-the transient depths are lower bounds set by the simulator's step (Known limits).
+and fast_hot (ff, 85 C, 1.98 V, resistors and capacitors low). A blank corner was not run there.
+The transient depths are lower bounds set by the simulator's step, and the settling times, read
+against those depths, are shorter than the circuit's (Known limits).
 
 .. list-table::
    :header-rows: 1
@@ -219,14 +222,15 @@ the transient depths are lower bounds set by the simulator's step (Known limits)
      - dB
      - M
    * - Depth of a 20 mV tone
-     - 12 mismatch samples, after calibration, least
+     - 12 mismatch samples, calibrated at the same temperature and supply, least
      - 17.87
      - 
      - 
      - dB
      - M, X
    * - Depth of a 20 mV tone, core alone
-     - as above, bias pins held at bias_gm's levels
+     - 12 mismatch samples, calibrated at the same temperature and supply, least, bias pins held at
+       bias_gm's levels
      - 16.59
      - 
      - 
@@ -442,7 +446,9 @@ following limits are known, and each is listed where it is tracked.
   the band-pass copy. At the centre of code 15 at tt the channel reads 31.40 dB at that step and
   45.50 dB extrapolated to a zero step (``model_check`` in the same run). The summer's band-pass path
   leads its vi path by about 0.15 degrees at the tone, which cancels part of that numerical lag, so
-  part of the depth at a sixteenth of the period is the bench's own.
+  part of the depth at a sixteenth of the period is the bench's own. The settling times of the table
+  are read to within 1 dB of that step-limited depth, so the circuit takes longer to come within
+  1 dB of its own depth.
 
 Behavioural model
 -----------------

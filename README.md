@@ -39,8 +39,8 @@ Every figure below comes from one CI run of 57f73c6 (`.ci/run`, whole, on a clea
 | Depth at the lowest code centre, extracted core | at least 20 dB | 32.94 | 30.57 | 34.17 |
 | Depth at the top code centre, extracted core | at least 20 dB | 32.52 | 29.93 | 33.85 |
 | Depth midway between the two lowest centres | at least 13 dB | 13.57 | 13.31 | 13.74 |
-| Depth of a 20 mV tone, 12 mismatch samples, model with each sample's residual | at least 12 dB | 17.87 to 38.03 | | |
-| The same on the core's own configuration, bias pins held at `bias_gm`'s levels | at least 12 dB | 16.59 to 41.59 | | |
+| Depth of a 20 mV tone, 12 mismatch samples calibrated at the same temperature and supply, model with each sample's residual | at least 12 dB | 17.87 to 38.03 | | |
+| The same on the core's own configuration, 12 samples calibrated at the same temperature and supply, bias pins held at `bias_gm`'s levels | at least 12 dB | 16.59 to 41.59 | | |
 | Settling at the lowest code | at most 2 us | 0.15 | 0.25 | 0.33 |
 | Settling at the top code | at most 2 us | 0.45 | 0.39 | 0.79 |
 | Passband gain, notch off, 1 to 264 MHz, lowest | at least -1 dB | -0.51 | -0.62 | -0.60 |
@@ -54,7 +54,7 @@ Every figure below comes from one CI run of 57f73c6 (`.ci/run`, whole, on a clea
 | Input noise, 1 to 80 MHz (ngspice input-referred) | stretch, at most 30 nV/rtHz | 649 | 4262 | 335 |
 | Depth at the centre of code 15, 100 mV | stretch, at least 30 dB (tt) | 31.61 | | |
 
-The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 45.50, 38.47 and 49.85 dB at the centre of code 15, and the model 46.83, 37.82 and 59.25 dB. At fast_hot the two are 9.4 dB apart, because the channel's residual there, 0.32 % of the tone, is three times the model's, and a term that the model lacks at that level was not found (`signoff/pending`, `model/README.md`). The summer's band-pass path leads its vi path by about 0.15 degrees at the tone, which cancels part of the step's numerical lag, so part of the depth gained at a sixteenth of the period is the bench's own (`doc/design_notes.rst`, "Band-pass pair distortion").
+The transient depths are lower bounds set by the simulator's step rather than by the circuit. The benches hold ngspice's step to a sixteenth of the tone period, at which the trapezoidal rule puts about 1.2 degrees of numerical phase on the biquad's copy. The settling times of the table are read to within 1 dB of that step-limited depth, so the circuit takes longer to come within 1 dB of its own depth. `model_check` runs its channel transient at two steps and extrapolates to a zero step: the channel then reads 45.50, 38.47 and 49.85 dB at the centre of code 15, and the model 46.83, 37.82 and 59.25 dB. At fast_hot the two are 9.4 dB apart, because the channel's residual there, 0.32 % of the tone, is three times the model's, and a term that the model lacks at that level was not found (`signoff/pending`, `model/README.md`). The summer's band-pass path leads its vi path by about 0.15 degrees at the tone, which cancels part of the step's numerical lag, so part of the depth gained at a sixteenth of the period is the bench's own (`doc/design_notes.rst`, "Band-pass pair distortion").
 
 The loop offset over 12 mismatch samples at tt, in the same run, is -46.2 to +127.1 mV2 before trim and +1.6 to +21.5 mV2 after it, with trim codes 27 to 34 and the multiplier's gain 325 to 454 uA/V2. The offsets after trim lean positive because the drawn comparator decides about 29 mV off centre (`doc/datasheet.rst`, Known limits). The core's own configuration holds the core's bias pins at the current and levels that `bias_gm` gives it at the corner (`make core_bias`): -105.7 to +129.8 mV2 before trim, -1.8 to +25.0 after, trim codes 28 to 36 and 421 to 434 uA/V2. Each depth bench also prints vatt's excursion from cal_done to the settled window, so that a loop that does not move is seen: -122 to +49 mV over the benches and corners. `make mismatch` gives the spread at slow_cold and fast_hot (`doc/mismatch.rst`, an earlier run), and `make crossed` the shortest bench of each block at four crossed corners (`doc/crossed_corners.rst`), where every figure meets its row.
 
