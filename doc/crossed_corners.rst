@@ -47,9 +47,8 @@ units, and every figure in it is within its row's limit.
      - +59
      - -46
 
-The settling times of the table are lower bounds. They are read to within 1 dB of the depth at the
-benches' step of a sixteenth of the tone period, and the circuit takes longer to come within 1 dB
-of its own depth (datasheet, Known limits).
+The settling times of the table are lower bounds, read against the step-limited depth as the
+datasheet's are (datasheet, Known limits).
 
 At ff, 85 C, 1.62 V with RC low the loop settles with vatt 222 mV from its start, about half of the
 integrator's linear range, because the ratio of the summer's two path gains moves with the corner
